@@ -1,0 +1,29 @@
+# cicada-hop: build, simulate and sign off
+PYTHON ?= python3
+CONFIG := signoff/cicada_hop.toml
+
+.PHONY: setup tables test typical bands hop divider trim signoff plots clean
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+tables:
+	$(PYTHON) sizing/tables.py build/tables
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# main job: the whole circuit at the typical corner, bands 1, 2 and 3
+typical: bands
+
+bands hop:
+	signoff sim $(CONFIG) $@ --corner tt
+
+divider trim:
+	signoff sim $(CONFIG) $@ --corner tt --samples 0
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+"""Known answers for the bench scripts around the measurements."""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from cicada.hop import commanded_band, crossings  # noqa: E402
+from cicada.trim import trim_pins  # noqa: E402
+from cicada.waves import MeasurementError  # noqa: E402
+
+PINS = "\n".join(f"V{prefix}{bit} {prefix.lower()}{bit} 0 0" for prefix in ("PH", "GN") for bit in range(4))
+
+
+def test_band_decode_matches_the_pin_table():
+    assert commanded_band(False, True) == 1
+    assert commanded_band(True, False) == 2
+    assert commanded_band(False, False) == 2
+    assert commanded_band(True, True) == 3
+
+
+def test_crossings_tell_rising_from_falling():
+    t = np.linspace(0.0, 4e-9, 4001)
+    v = np.where((t > 1e-9) & (t < 3e-9), 1.8, 0.0)
+    rising = crossings(t, v, 0.9, True)
+    falling = crossings(t, v, 0.9, False)
+    assert rising.size == 1 and falling.size == 1
+    assert rising[0] == pytest.approx(1e-9, abs=2e-12)
+    assert falling[0] == pytest.approx(3e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("phase, gain", [(8, 8), (5, 10), (10, 5), (0, 15)])
+def test_trim_pins_set_each_bit(phase, gain):
+    text = trim_pins(PINS, phase, gain)
+    for prefix, code in (("PH", phase), ("GN", gain)):
+        for bit in range(4):
+            level = "{vdd}" if code >> bit & 1 else "0"
+            assert f"V{prefix}{bit} {prefix.lower()}{bit} 0 {level}" in text.splitlines()
+
+
+def test_trim_pins_refuse_a_deck_without_the_sources():
+    with pytest.raises(MeasurementError):
+        trim_pins("VPH3 ph3 0 0\n", 8, 8)
