@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from cicada.measure import WINDOW_S, carrier_report
+from cicada.measure import WINDOW_S, carrier_report, spectrum, tone
 from cicada.waves import MeasurementError, read_wrdata, resample
 
 # Window starts in the bands deck: each band has 6 ns after its HOP edge to settle
@@ -27,6 +27,8 @@ def band_figures(t, waves):
         out = carrier_report(t, waves["v(out_p)"], waves["v(out_n)"], t0, carrier_hz, image_hz)
         tank = carrier_report(t, waves["v(xdut.tank_p)"], waves["v(xdut.tank_n)"], t0, carrier_hz,
                               image_hz)
+        _, amplitudes = spectrum(t, waves["v(out_p)"] - waves["v(out_n)"], t0)
+        third = 20 * np.log10(abs(tone(amplitudes, 3 * carrier_hz)) / out.carrier_v)
         supply = resample(t, waves["v(vdd)"] * waves["i(vdd)"], t0, WINDOW_S, 4096)
         clean = out.spur_dbc <= CLEAN_DBC and (out.image_dbc is None or out.image_dbc <= CLEAN_DBC)
         figures.append({
@@ -34,6 +36,7 @@ def band_figures(t, waves):
             "ok": clean,
             "out": out,
             "tank": tank,
+            "hd3_dbc": float(third),
             "power_mw": -1e3 * float(np.mean(supply)),
         })
     return figures
@@ -50,9 +53,11 @@ def print_figures(figures):
         if out.image_dbc is not None:
             print(f"image_band{band}_dbc = {out.image_dbc:.2f}")
         print(f"power_band{band}_mw = {entry['power_mw']:.2f}")
+        print(f"out_hd3_band{band}_dbc = {entry['hd3_dbc']:.2f}")
     print(f"bands_ok = {sum(entry['ok'] for entry in figures)}")
     print(f"swing_mvpp = {min(entry['out'].swing_mvpp for entry in figures):.1f}")
     print(f"power_mw = {max(entry['power_mw'] for entry in figures):.2f}")
+    print(f"out_hd3_dbc = {max(entry['hd3_dbc'] for entry in figures):.2f}")
 
 
 def main():

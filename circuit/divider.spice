@@ -4,13 +4,13 @@
 
 * tail mirrors, L 0.5 so the bias line charges within a few ns of the supply ramp
 XMB IB_DIV IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 100 uA diode, Vov about 0.2 V (hand calc, KP 270 uA/V2)
-XMTC clock_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 300 uA, 6 units
-XMTM master_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58  $ 250 uA, 5 units
-XMTS slave_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58  $ 250 uA, 5 units
-XMTSI shape_i_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 200 uA, 4 units
-XMTSQ shape_q_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 200 uA, 4 units
-XMTXI select_i_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 400 uA, 8 units
-XMTXQ select_q_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 400 uA, 8 units
+XMTC clock_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 300 uA, 3 units
+XMTM master_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58  $ 250 uA
+XMTS slave_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58  $ 250 uA
+XMTSI shape_i_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 400 uA, 4 units
+XMTSQ shape_q_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 400 uA, 4 units
+XMTXI select_i_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 500 uA, 5 units
+XMTXQ select_q_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 500 uA, 5 units
 
 * clock input stage
 XMC1 clock_n CK_P clock_tail VSS sky130_fd_pr__nfet_01v8 W=24 L=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ WL 7.2 um2, offset sigma 1.8 mV = 0.1% duty (Pelgrom)
@@ -45,103 +45,97 @@ XRS2 VDD slave_n VSS sky130_fd_pr__res_high_po w=2 l=11.07
 Cwire_slave_p slave_p VSS 5f  $ wire estimate
 Cwire_slave_n slave_n VSS 5f  $ wire estimate
 
-* I shaping: limiter, then three RC poles near 600 MHz
-XMHI1 shape_i1_n master_p shape_i_tail VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ limits, 200 uA switched fully, 0.64 V swing
-XMHI2 shape_i1_p master_n shape_i_tail VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRHICM VDD shape_i_top VSS sky130_fd_pr__res_high_po w=4 l=12.88  $ sets the selector gate CM near 1.25 V
-XRHI1P shape_i_top shape_i1_p VSS sky130_fd_pr__res_high_po w=2 l=18.46  $ first pole, 3.2 kohm with the 78 fF
-XCHI1P shape_i1_p VSS sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09  $ bottom plate on VSS
-XRHI2P shape_i1_p shape_i2_p VSS sky130_fd_pr__res_high_po w=2 l=30.15  $ second pole
-XCHI2P shape_i2_p VSS sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
-XRHI3P shape_i2_p shape_i3_p VSS sky130_fd_pr__res_high_po w=2 l=93.54  $ third pole, with about 10 fF of selector gates
-XCHI3P shape_i3_p VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XRHI1N shape_i_top shape_i1_n VSS sky130_fd_pr__res_high_po w=2 l=18.46
-XCHI1N shape_i1_n VSS sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
-XRHI2N shape_i1_n shape_i2_n VSS sky130_fd_pr__res_high_po w=2 l=30.15
-XCHI2N shape_i2_n VSS sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
-XRHI3N shape_i2_n shape_i3_n VSS sky130_fd_pr__res_high_po w=2 l=93.54
-XCHI3N shape_i3_n VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+* I shaping: limiter, then an RC ladder whose poles include the selector gate load
+XMHI1 shape_i1_n master_p shape_i_tail VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ switches 400 uA fully with the 0.5 V latch swing
+XMHI2 shape_i1_p master_n shape_i_tail VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ WL 3.6 um2, a 2.5 mV offset moves each edge about 0.4 ps (hand calc)
+XRHI1P VDD shape_i1_p VSS sky130_fd_pr__res_high_po w=8 l=35.6  $ 1.5 kohm, 0.6 V square at 400 uA, w 8 for a matched DC level
+XCHI1P shape_i1_p VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 32 fF, about 62 fF on the node. Bottom plate on VSS, so its parasitic is shorted
+XRHI2P shape_i1_p shape_i2_p VSS sky130_fd_pr__res_high_po w=2 l=4.9  $ 1 kohm
+XCHI2P shape_i2_p VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ 8 fF
+XRHI3P shape_i2_p shape_i3_p VSS sky130_fd_pr__res_high_po w=2 l=1.84  $ 0.5 kohm into about 104 fF of selector gates (one active, three idle)
+XRHI1N VDD shape_i1_n VSS sky130_fd_pr__res_high_po w=8 l=35.6
+XCHI1N shape_i1_n VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XRHI2N shape_i1_n shape_i2_n VSS sky130_fd_pr__res_high_po w=2 l=4.9
+XCHI2N shape_i2_n VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XRHI3N shape_i2_n shape_i3_n VSS sky130_fd_pr__res_high_po w=2 l=1.84
 
 * Q shaping
-XMHQ1 shape_q1_n slave_p shape_q_tail VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ limits, 200 uA switched fully, 0.64 V swing
-XMHQ2 shape_q1_p slave_n shape_q_tail VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRHQCM VDD shape_q_top VSS sky130_fd_pr__res_high_po w=4 l=12.88  $ sets the selector gate CM near 1.25 V
-XRHQ1P shape_q_top shape_q1_p VSS sky130_fd_pr__res_high_po w=2 l=18.46  $ first pole, 3.2 kohm with the 78 fF
-XCHQ1P shape_q1_p VSS sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09  $ bottom plate on VSS
-XRHQ2P shape_q1_p shape_q2_p VSS sky130_fd_pr__res_high_po w=2 l=30.15  $ second pole
-XCHQ2P shape_q2_p VSS sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
-XRHQ3P shape_q2_p shape_q3_p VSS sky130_fd_pr__res_high_po w=2 l=93.54  $ third pole, with about 10 fF of selector gates
-XCHQ3P shape_q3_p VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XRHQ1N shape_q_top shape_q1_n VSS sky130_fd_pr__res_high_po w=2 l=18.46
-XCHQ1N shape_q1_n VSS sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
-XRHQ2N shape_q1_n shape_q2_n VSS sky130_fd_pr__res_high_po w=2 l=30.15
-XCHQ2N shape_q2_n VSS sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
-XRHQ3N shape_q2_n shape_q3_n VSS sky130_fd_pr__res_high_po w=2 l=93.54
-XCHQ3N shape_q3_n VSS sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XMHQ1 shape_q1_n slave_p shape_q_tail VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ switches 400 uA fully with the 0.5 V latch swing
+XMHQ2 shape_q1_p slave_n shape_q_tail VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ WL 3.6 um2, a 2.5 mV offset moves each edge about 0.4 ps (hand calc)
+XRHQ1P VDD shape_q1_p VSS sky130_fd_pr__res_high_po w=8 l=35.6  $ 1.5 kohm, 0.6 V square at 400 uA, w 8 for a matched DC level
+XCHQ1P shape_q1_p VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 32 fF, about 62 fF on the node. Bottom plate on VSS, so its parasitic is shorted
+XRHQ2P shape_q1_p shape_q2_p VSS sky130_fd_pr__res_high_po w=2 l=4.9  $ 1 kohm
+XCHQ2P shape_q2_p VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ 8 fF
+XRHQ3P shape_q2_p shape_q3_p VSS sky130_fd_pr__res_high_po w=2 l=1.84  $ 0.5 kohm into about 104 fF of selector gates (one active, three idle)
+XRHQ1N VDD shape_q1_n VSS sky130_fd_pr__res_high_po w=8 l=35.6
+XCHQ1N shape_q1_n VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XRHQ2N shape_q1_n shape_q2_n VSS sky130_fd_pr__res_high_po w=2 l=4.9
+XCHQ2N shape_q2_n VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XRHQ3N shape_q2_n shape_q3_n VSS sky130_fd_pr__res_high_po w=2 l=1.84
 
 * I selector: +I in both sequences
 XMWICW select_i_cw DIV_CW select_i_tail VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 100 ohm on
 XMPICW select_i_cw DIV_CW VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks the idle pair's sources at VDD
-XMICW1 IF_IN shape_i3_p select_i_cw1 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm 1.4 mS at 150 uA, offset sigma 3.4 mV
-XMICW2 IF_IP shape_i3_n select_i_cw2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRICW1 select_i_cw1 select_i_cw VSS sky130_fd_pr__res_high_po w=2 l=0.30  $ sets the IF amplitude, Gm about 1 mS into 2.5 kohm
-XRICW2 select_i_cw2 select_i_cw VSS sky130_fd_pr__res_high_po w=2 l=0.30
+XMICW1 IF_IN shape_i3_p select_i_cw1 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ WL 12 um2, offset sigma 1.4 mV (Pelgrom, 3.36 mV um)
+XMICW2 IF_IP shape_i3_n select_i_cw2 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRICW1 select_i_cw1 select_i_cw VSS sky130_fd_pr__res_high_po w=10 l=29.5  $ Gm about 0.75 mS, gain 1.5 into 2 kohm
+XRICW2 select_i_cw2 select_i_cw VSS sky130_fd_pr__res_high_po w=10 l=29.5
 XMWICCW select_i_ccw DIV_CCW select_i_tail VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPICCW select_i_ccw DIV_CCW VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMICCW1 IF_IN shape_i3_p select_i_ccw1 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMICCW2 IF_IP shape_i3_n select_i_ccw2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRICCW1 select_i_ccw1 select_i_ccw VSS sky130_fd_pr__res_high_po w=2 l=0.30
-XRICCW2 select_i_ccw2 select_i_ccw VSS sky130_fd_pr__res_high_po w=2 l=0.30
+XMICCW1 IF_IN shape_i3_p select_i_ccw1 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMICCW2 IF_IP shape_i3_n select_i_ccw2 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRICCW1 select_i_ccw1 select_i_ccw VSS sky130_fd_pr__res_high_po w=10 l=29.5
+XRICCW2 select_i_ccw2 select_i_ccw VSS sky130_fd_pr__res_high_po w=10 l=29.5
 * Spare pairs stay off. Their gate-drain coupling cancels that of the idle pairs, so I and Q see the same feedthrough in every mode and none in DC mode.
 XMWISPARE1 select_i_spare1 VSS select_i_tail VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPISPARE1 select_i_spare1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMISPARE11 IF_IN shape_i3_n select_i_spare11 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMISPARE12 IF_IP shape_i3_p select_i_spare12 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRISPARE11 select_i_spare11 select_i_spare1 VSS sky130_fd_pr__res_high_po w=2 l=0.30
-XRISPARE12 select_i_spare12 select_i_spare1 VSS sky130_fd_pr__res_high_po w=2 l=0.30
+XMISPARE11 IF_IN shape_i3_n select_i_spare11 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMISPARE12 IF_IP shape_i3_p select_i_spare12 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRISPARE11 select_i_spare11 select_i_spare1 VSS sky130_fd_pr__res_high_po w=10 l=29.5
+XRISPARE12 select_i_spare12 select_i_spare1 VSS sky130_fd_pr__res_high_po w=10 l=29.5
 XMWISPARE2 select_i_spare2 VSS select_i_tail VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPISPARE2 select_i_spare2 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMISPARE21 IF_IN shape_i3_n select_i_spare21 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMISPARE22 IF_IP shape_i3_p select_i_spare22 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRISPARE21 select_i_spare21 select_i_spare2 VSS sky130_fd_pr__res_high_po w=2 l=0.30
-XRISPARE22 select_i_spare22 select_i_spare2 VSS sky130_fd_pr__res_high_po w=2 l=0.30
+XMISPARE21 IF_IN shape_i3_n select_i_spare21 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMISPARE22 IF_IP shape_i3_p select_i_spare22 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRISPARE21 select_i_spare21 select_i_spare2 VSS sky130_fd_pr__res_high_po w=10 l=29.5
+XRISPARE22 select_i_spare22 select_i_spare2 VSS sky130_fd_pr__res_high_po w=10 l=29.5
 XMWIDC select_i_dc DIV_DC select_i_tail VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPIDC select_i_dc DIV_DC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks the DC pair off; a floating source leaks a slow offset through the 12:8 pair
-XMIDC1 IF_IN VDD select_i_dc VSS sky130_fd_pr__nfet_01v8 W=11.5 L=0.5 ad=3.34 as=3.34 pd=23.58 ps=23.58  $ sets D: ratio 11.5:8.5, D about 0.15 x 2.5 kohm x 400 uA, band 2 tank near bands 1 and 3
-XMIDC2 IF_IP VDD select_i_dc VSS sky130_fd_pr__nfet_01v8 W=8.5 L=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
-XRIUP VDD IF_IP VSS sky130_fd_pr__res_high_po w=4 l=29.56  $ 2.5 kohm, 1.3 V at 200 uA for the mixer tail headroom
-XRIUN VDD IF_IN VSS sky130_fd_pr__res_high_po w=4 l=29.56
+XMPIDC select_i_dc DIV_DC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks the DC pair off, since a floating source leaks a slow offset through the D pair
+XMIDC1 IF_IN VDD select_i_dc VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ D ratio 5:3 gives 0.25 x 2 kohm x 500 uA, near 0.23 V or 0.65 of the running amplitude
+XMIDC2 IF_IP VDD select_i_dc VSS sky130_fd_pr__nfet_01v8 W=9 L=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XRIUP VDD IF_IP VSS sky130_fd_pr__res_high_po w=10 l=60.2  $ 2 kohm, about 1.35 V at 250 uA, w 10 for a 0.1% match
+XRIUN VDD IF_IN VSS sky130_fd_pr__res_high_po w=10 l=60.2
 
 * Q selector: -Q clockwise (Q leads I), +Q counter-clockwise
 XMWQCW select_q_cw DIV_CW select_q_tail VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 100 ohm on
 XMPQCW select_q_cw DIV_CW VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks the idle pair's sources at VDD
-XMQCW1 IF_QN shape_q3_n select_q_cw1 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm 1.4 mS at 150 uA, offset sigma 3.4 mV
-XMQCW2 IF_QP shape_q3_p select_q_cw2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRQCW1 select_q_cw1 select_q_cw VSS sky130_fd_pr__res_high_po w=2 l=0.30  $ sets the IF amplitude, Gm about 1 mS into 2.5 kohm
-XRQCW2 select_q_cw2 select_q_cw VSS sky130_fd_pr__res_high_po w=2 l=0.30
+XMQCW1 IF_QN shape_q3_n select_q_cw1 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ WL 12 um2, offset sigma 1.4 mV (Pelgrom, 3.36 mV um)
+XMQCW2 IF_QP shape_q3_p select_q_cw2 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRQCW1 select_q_cw1 select_q_cw VSS sky130_fd_pr__res_high_po w=10 l=29.5  $ Gm about 0.75 mS, gain 1.5 into 2 kohm
+XRQCW2 select_q_cw2 select_q_cw VSS sky130_fd_pr__res_high_po w=10 l=29.5
 XMWQCCW select_q_ccw DIV_CCW select_q_tail VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPQCCW select_q_ccw DIV_CCW VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQCCW1 IF_QN shape_q3_p select_q_ccw1 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMQCCW2 IF_QP shape_q3_n select_q_ccw2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRQCCW1 select_q_ccw1 select_q_ccw VSS sky130_fd_pr__res_high_po w=2 l=0.30
-XRQCCW2 select_q_ccw2 select_q_ccw VSS sky130_fd_pr__res_high_po w=2 l=0.30
+XMQCCW1 IF_QN shape_q3_p select_q_ccw1 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMQCCW2 IF_QP shape_q3_n select_q_ccw2 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRQCCW1 select_q_ccw1 select_q_ccw VSS sky130_fd_pr__res_high_po w=10 l=29.5
+XRQCCW2 select_q_ccw2 select_q_ccw VSS sky130_fd_pr__res_high_po w=10 l=29.5
 * spare pairs
 XMWQSPARE1 select_q_spare1 VSS select_q_tail VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPQSPARE1 select_q_spare1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQSPARE11 IF_QN shape_q3_n select_q_spare11 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMQSPARE12 IF_QP shape_q3_p select_q_spare12 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRQSPARE11 select_q_spare11 select_q_spare1 VSS sky130_fd_pr__res_high_po w=2 l=0.30
-XRQSPARE12 select_q_spare12 select_q_spare1 VSS sky130_fd_pr__res_high_po w=2 l=0.30
+XMQSPARE11 IF_QN shape_q3_n select_q_spare11 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMQSPARE12 IF_QP shape_q3_p select_q_spare12 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRQSPARE11 select_q_spare11 select_q_spare1 VSS sky130_fd_pr__res_high_po w=10 l=29.5
+XRQSPARE12 select_q_spare12 select_q_spare1 VSS sky130_fd_pr__res_high_po w=10 l=29.5
 XMWQSPARE2 select_q_spare2 VSS select_q_tail VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPQSPARE2 select_q_spare2 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQSPARE21 IF_QN shape_q3_p select_q_spare21 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMQSPARE22 IF_QP shape_q3_n select_q_spare22 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRQSPARE21 select_q_spare21 select_q_spare2 VSS sky130_fd_pr__res_high_po w=2 l=0.30
-XRQSPARE22 select_q_spare22 select_q_spare2 VSS sky130_fd_pr__res_high_po w=2 l=0.30
+XMQSPARE21 IF_QN shape_q3_p select_q_spare21 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMQSPARE22 IF_QP shape_q3_n select_q_spare22 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRQSPARE21 select_q_spare21 select_q_spare2 VSS sky130_fd_pr__res_high_po w=10 l=29.5
+XRQSPARE22 select_q_spare22 select_q_spare2 VSS sky130_fd_pr__res_high_po w=10 l=29.5
 XMWQDC select_q_dc DIV_DC select_q_tail VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPQDC select_q_dc DIV_DC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks the DC pair off; a floating source leaks a slow offset through the 12:8 pair
-XMQDC1 IF_QN VDD select_q_dc VSS sky130_fd_pr__nfet_01v8 W=11.5 L=0.5 ad=3.34 as=3.34 pd=23.58 ps=23.58  $ sets D: ratio 11.5:8.5, D about 0.15 x 2.5 kohm x 400 uA, band 2 tank near bands 1 and 3
-XMQDC2 IF_QP VDD select_q_dc VSS sky130_fd_pr__nfet_01v8 W=8.5 L=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
-XRQUP VDD IF_QP VSS sky130_fd_pr__res_high_po w=4 l=29.56  $ 2.5 kohm, 1.3 V at 200 uA for the mixer tail headroom
-XRQUN VDD IF_QN VSS sky130_fd_pr__res_high_po w=4 l=29.56
+XMPQDC select_q_dc DIV_DC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks the DC pair off, since a floating source leaks a slow offset through the D pair
+XMQDC1 IF_QN VDD select_q_dc VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ D ratio 5:3 gives 0.25 x 2 kohm x 500 uA, near 0.23 V or 0.65 of the running amplitude
+XMQDC2 IF_QP VDD select_q_dc VSS sky130_fd_pr__nfet_01v8 W=9 L=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XRQUP VDD IF_QP VSS sky130_fd_pr__res_high_po w=10 l=60.2  $ 2 kohm, about 1.35 V at 250 uA, w 10 for a 0.1% match
+XRQUN VDD IF_QN VSS sky130_fd_pr__res_high_po w=10 l=60.2
 .ends divider
