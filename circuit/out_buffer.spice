@@ -14,7 +14,7 @@ XRBN gate_n bias VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XRDT VDD bias VSS sky130_fd_pr__res_high_po w=0.35 l=10.3
 XRDB bias VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
 
-* input pair, 1.75 mA each
+* input pair, 1.75 mA each: 73 uA/um, gm/ID 5.7, fT 51 GHz (tables: nfet L=0.15)
 XMP OUT_N gate_p TAIL_P VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=15.6 ps=23.4
 XMN OUT_P gate_n TAIL_N VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=15.6 ps=23.4
 * 100 ohm between the sources sets a gain near 0.85 and carries no DC
