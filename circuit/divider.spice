@@ -15,7 +15,7 @@ XMTXQ select_q_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as
 * clock input stage
 XMC1 clock_n CK_P clock_tail VSS sky130_fd_pr__nfet_01v8 W=24 L=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ WL 7.2 um2, offset sigma 1.8 mV = 0.1% duty (Pelgrom)
 XMC2 clock_p CK_N clock_tail VSS sky130_fd_pr__nfet_01v8 W=24 L=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ matched to MC1
-XRCCM VDD clock_top VSS sky130_fd_pr__res_high_po w=4 l=20.88  $ drops the clock CM to about 1.0 V for the latch clock pairs
+XRCCM VDD clock_top VSS sky130_fd_pr__res_high_po w=4 l=12.3  $ clock CM about 1.2 V at tt; with 1.8 kohm it fell to 0.62 V at ss_hot and starved the latch tails
 XRC1 clock_top clock_p VSS sky130_fd_pr__res_high_po w=2 l=8.61  $ 0.48 V swing at 300 uA
 XRC2 clock_top clock_n VSS sky130_fd_pr__res_high_po w=2 l=8.61  $ matched to RC1
 Cwire_clock_p clock_p VSS 10f  $ wire estimate
