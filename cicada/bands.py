@@ -1,12 +1,11 @@
 """Figures of the bands testbench: carrier, swing and power of each band."""
 
-import os
 import sys
 
 import numpy as np
 
 from cicada.measure import WINDOW_S, carrier_report, spectrum, tone
-from cicada.waves import MeasurementError, read_wrdata, resample
+from cicada.waves import resample, run_post
 
 # Window starts in the bands deck: each band has 6 ns after its HOP edge to settle
 BANDS = (
@@ -61,14 +60,7 @@ def print_figures(figures):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        t, waves = read_wrdata(os.path.join(folder, "bands.txt"), SIGNALS)
-        print_figures(band_figures(t, waves))
-    except MeasurementError as error:
-        print(f"bands: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post("bands", "bands.txt", SIGNALS, lambda t, waves: print_figures(band_figures(t, waves)))
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 """Figures of the divider testbench: quadrature error, harmonics and offset at the RF port."""
 
-import os
 import sys
 
 from cicada.measure import harmonics, quadrature_error
-from cicada.waves import MeasurementError, read_wrdata
+from cicada.waves import run_post
 
 IF_HZ = 528e6
 SIGNALS = ("v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)")
@@ -30,17 +29,13 @@ def divider_figures(t, waves):
     return figures
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        t, waves = read_wrdata(os.path.join(folder, "divider.txt"), SIGNALS)
-        figures = divider_figures(t, waves)
-    except MeasurementError as error:
-        print(f"divider: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
+def print_figures(t, waves):
+    for name, value in divider_figures(t, waves).items():
         print(f"{name} = {value:.4f}")
-    return 0
+
+
+def main():
+    return run_post("divider", "divider.txt", SIGNALS, print_figures)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from cicada.measure import ripple, settling
-from cicada.waves import MeasurementError, read_wrdata
+from cicada.waves import MeasurementError, run_post
 
 CARRIER_HZ = {1: 3.432e9, 2: 3.960e9, 3: 4.488e9}
 LINES = ("v(xdut.div_cw)", "v(xdut.div_ccw)", "v(xdut.div_dc)", "v(xdut.cap_a)", "v(xdut.cap_b)")
@@ -80,15 +80,8 @@ def print_figures(hops):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        t, waves = read_wrdata(os.path.join(folder, "hop.txt"), SIGNALS)
-        print_figures(hop_figures(t, waves, vdd))
-    except (MeasurementError, KeyError, ValueError) as error:
-        print(f"hop: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post("hop", "hop.txt", SIGNALS,
+                    lambda t, waves: print_figures(hop_figures(t, waves, float(os.environ["SIGNOFF_VDD"]))))
 
 
 if __name__ == "__main__":

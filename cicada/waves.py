@@ -1,5 +1,7 @@
 """Waveform input from ngspice wrdata files and window handling."""
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -113,3 +115,19 @@ def window_samples(t, v, t0, t1):
     inside = (t > t0) & (t < t1)
     ends = np.interp([t0, t1], t, v)
     return np.concatenate(([ends[0]], np.asarray(v)[inside], [ends[1]]))
+
+
+def run_post(bench, filename, signals, report):
+    """Read FILE from $SIGNOFF_DIR, hand the waveforms to report(t, waves), and return an exit code.
+
+    Any MeasurementError, or a missing or garbled environment value, ends the run with status 1
+    and a message, so signoff never sees a figure from a bad waveform.
+    """
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        t, waves = read_wrdata(os.path.join(folder, filename), signals)
+        report(t, waves)
+    except (MeasurementError, KeyError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -85,7 +85,95 @@ have not been repeated in a signoff bench.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+All rows are from one ``signoff run`` of the schematic (benches bands, hop, divider and trim),
+VDD and temperature as in each corner: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
+(1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Mismatch figures are over the fixed draws 1 to 20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Output swing, band 1 / 2 / 3 (mVpp)
+     - 985 / 1082 / 1173
+     - 903 / 1138 / 1168
+     - 537 / 820 / 739
+     - 1216 / 1110 / 1379
+     - at least 400
+   * - Tank amplitude, band 1 / 2 / 3 (mVpp differential)
+     - 956 / 1111 / 1253
+     - 774 / 1033 / 1100
+     - 494 / 790 / 728
+     - 1186 / 1125 / 1448
+     -
+   * - Supply power (mW)
+     - 30.7
+     - 27.0
+     - 28.7
+     - 32.5
+     - at most 42 (tt)
+   * - Hop settling, worst of 12 hops (ns)
+     - 2.20
+     - 2.52
+     - 2.96
+     - 1.93
+     - at most 3
+   * - HOP to the last switch line at 50 % (ns)
+     - 0.52
+     - 0.76
+     - 0.72
+     - 0.40
+     -
+   * - Steady period ripple, band 1 / 2 / 3 (%)
+     - 0.18 / 0.05 / 0.30
+     - 0.14 / 0.02 / 0.37
+     - 0.10 / 0.12 / 0.18
+     - 0.49 / 0.02 / 0.54
+     - budget 0.5
+   * - Divider quadrature error sigma, CW / CCW (deg)
+     - 0.50 / 0.53
+     - 0.53 / 0.54
+     - 0.54 / 0.55
+     - 0.48 / 0.52
+     - at most 0.8
+   * - IF third harmonic at the RF port, worst of 20 draws (dBc)
+     - -25.8
+     - -26.5
+     - -27.1
+     - -23.9
+     - budget -28
+   * - Highest other spur, worst of 20 draws (dBc)
+     - -34.1
+     - -29.3
+     - -28.3
+     - -26.4
+     - at most -26
+   * - LO feedthrough, worst of 20 draws (dBc)
+     - -34.1
+     - -29.3
+     - -28.3
+     - -35.0
+     - -40 (stretch, tt)
+   * - Untrimmed image at the output, worst of 20 draws (dBc)
+     - -39.2
+     - -37.9
+     - -36.8
+     - -39.6
+     -
+   * - Third carrier harmonic at the output, worst band (dBc)
+     - -38.5
+     - -37.4
+     - -41.8
+     - -33.6
+     - at most -26
+
+The spur at ff_cold is the product at 2376 MHz in band 3 (LO less three times
+the IF), which comes from the IF's third harmonic. Every spur figure includes the whole 264 MHz
+grid up to 13.5 GHz apart from the carrier and the image.
 
 Plots
 -----

@@ -89,7 +89,8 @@ reading of the plan, also without simulation, gave cases 10 to 15.
      - serious
      - The divider now runs and shapes continuously; clockwise, counter-clockwise or DC is
        picked by tail steering after the shaping, so a hop sees only the selector's output pole.
-     - The hop bench, which measures the whole cascade.
+     - The hop bench, which measures the whole cascade: worst hop 2.20 ns at tt and 2.96 ns at
+       ss_hot.
    * - 11
      - A hop that ends on the wrong carrier passes, because settling is judged only against
        the segment's own final mean.
@@ -104,7 +105,8 @@ reading of the plan, also without simulation, gave cases 10 to 15.
      - serious
      - The mode change no longer waits for a divider edge. The hop bench makes every
        transition twice, the second pass half an IF period later.
-     - The hop bench. More offsets over the IF period are on the pending list.
+     - The hop bench. At ss_hot the 3-to-1 hop took 2.96 ns at one phase and 2.08 ns at the
+       other, so more offsets over the IF period are on the pending list.
    * - 13
      - The ripple budget leaves out the image, and the hop bench runs without mismatch, so a
        die with a -38 dBc image hops 0.4 ns slower than the bench shows.
@@ -117,7 +119,9 @@ reading of the plan, also without simulation, gave cases 10 to 15.
      - serious
      - out_buffer is a degenerated, linear stage, and the spur search covers every 264 MHz bin
        from 264 MHz to 13.5 GHz except the carrier and the image.
-     - The bands and trim benches (spur_dbc and its frequency).
+     - The project's own row out_harmonic (third carrier harmonic at the output at most
+       -26 dBc at every corner; -33.6 dBc at ff_cold), and the bands and trim benches
+       (spur_dbc and its frequency).
    * - 15
      - Model agreement judged on a band that trims to a deep null needs about 0.01 deg of
        model accuracy.

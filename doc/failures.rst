@@ -39,27 +39,47 @@ divider with a hold capacitor. Every switch into DC mode dragged that node and i
 with a time constant of several ns. The DC pairs now have their gates on VDD, and a pfet parks
 the idle DC branch off.
 
-Divider start-up takes about 12 ns
-----------------------------------
-After the supply ramp the Q path carries a DC error that decays with a time constant of about
-1.6 ns. The shaping ladder's lowest pole is at 146 MHz, because its last node also carries four
-selector gates (about 40 fF) that the first sizing did not include. The benches now wait 6 ns
-after the ramp before the first hop. The ladder is being reworked.
+Divider start-up took about 12 ns
+---------------------------------
+After the supply ramp the Q path carried a DC error that decayed with a time constant of about
+1.6 ns. The shaping ladder's lowest pole was at 146 MHz, because its last node also carries the
+selector gates (about 40 fF) that the first sizing left out. The ladder was resized with the
+real node capacitances (lowest pole about 410 MHz), and the benches wait 6 ns after the ramp
+before the first hop.
 
 LO feedthrough -21 dBc under mismatch
 -------------------------------------
 On the first two mismatch draws at tt the LO came through at -21.4 and -24.3 dBc at the output,
-against the -26 dBc spur limit (trim bench). The divider's output offset has a sigma of 13 mV
-over 20 draws (divider bench), because the selector has a voltage gain near 3 and amplifies
-its own offset and the DC error of the limiter and ladder. The RF pair of the mixer adds about
-2 mV. The selector is being reworked for gain near 1 with a larger input signal. This row is on
-the pending list.
+against the -26 dBc spur limit (trim bench). The divider's output offset had a sigma of 13 mV
+over 20 draws (divider bench), because the selector had a voltage gain near 3 and amplified its
+own offset and the DC error of the limiter and ladder. The selector now has a gain near 1.5,
+larger degenerated pairs and a larger input from the resized ladder. Offset sigma fell to about
+2.5 mV and the IF amplitude rose from 0.22 to 0.35 V, so the worst LO feedthrough of 20 draws
+at tt is now -34 dBc. The price is a higher IF third harmonic (about -26 dBc at tt against the
+-28 dBc target) and a slower selector output pole (about 0.38 ns).
 
-Output swing 362 mVpp at ss_cold
---------------------------------
-At ss_cold the MIM is high, so the tank sits about 6 % below band 1 and the band 1 output falls
-to 362 mVpp against the 400 mVpp limit (bands bench at ss_cold). The swing row is on the pending
-list until the IF amplitude is raised.
+Output swing 376 mVpp at ss_hot
+-------------------------------
+At ss_hot band 1 gave 376 mVpp against the 400 mVpp limit (bands bench at ss_hot). The LO
+common mode falls with the supply, and with regular-Vt LO switches the RF devices were left
+with 0.18 V of drain-source voltage, so the conversion gain dropped. The LO switches are now
+low-Vt devices, which gives the RF devices back 0.09 V, and band 1 reaches 511 mVpp there.
+
+Divider latches starved at ss_hot
+---------------------------------
+The divider's quadrature error had a sigma of 1.1 deg at ss_hot in clockwise mode (divider
+bench, 20 draws), over the 0.8 deg limit. One draw was still settling in its measurement
+window. The clock stage's output common mode was 0.62 V at ss_hot, which left the latch tails
+at 0.06 V and well short of their current. A smaller common-mode resistor (1.1 instead of
+1.8 kohm) puts the clock common mode near 1.2 V at tt, and the same 20 draws at ss_hot give
+0.56 and 0.57 deg.
+
+Slow switch lines at ss_hot
+---------------------------
+With each flop driving its inverter from Q_N, CAP_B rose 0.76 ns after HOP at ss_hot with its
+real load. The flops now hold the complement of each line and drive the inverter from Q, and
+the band switch lines use inv_8, which gives 0.59 ns. The worst hop at ss_hot went from 2.95
+to 2.66 ns.
 
 Hop deck voided by an unsaved vector
 ------------------------------------

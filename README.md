@@ -25,10 +25,29 @@ each carrier.
 ## Results
 
 All figures below are from the transistor-level schematic, simulated in ngspice 45 by the
-benches named in the table (the `signoff sim` run of that bench at that corner). Nothing here
-comes from an extracted layout or from the model yet: neither exists so far.
+bench named in the table, at every corner of the locked limits (tt, ss_cold, ss_hot, ff_cold).
+Nothing here comes from an extracted layout or from the model yet: neither exists so far.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Result | Where | Bench |
+|---|---|---|---|---|
+| Bands produced at their carrier | 3 | 3 | every corner | bands |
+| Differential output swing, worst band | at least 400 mVpp | 537 mVpp (985 at tt) | ss_hot, band 1 | bands |
+| Power from VDD | at most 42 mW | 30.7 mW | tt | bands |
+| Hop settling, worst of 12 hops | at most 3 ns | 2.96 ns (2.20 at tt) | ss_hot | hop |
+| Divider quadrature error, clockwise, sigma of 20 draws | at most 0.8 deg | 0.54 deg | ss_hot | divider |
+| Divider quadrature error, counter-clockwise, sigma of 20 draws | at most 0.8 deg | 0.55 deg | ss_hot | divider |
+| Highest other spur, worst of 20 draws | at most -26 dBc | -26.4 dBc (2376 MHz, band 3) | ff_cold | trim |
+| LO feedthrough, worst of 20 draws (stretch) | at most -40 dBc | -34.1 dBc, missed | tt | trim |
+| Image before trim, worst of 20 draws (model) | at most -38 dBc | not built: the model does not exist yet | | model |
+| Image after trim (transistors, extracted) | at most -42 dBc | not built: needs the model's code | | trim |
+| Model against transistors | at most 3 dB | not built | | trim |
+| Logic bench, reset test, slack and routing | | not built: no RTL yet | | logic, flow |
+
+For reference, the untrimmed image that the trim bench measures on the transistors at code
+(8, 8) is -39.2 dBc at tt and -36.8 dBc at ss_hot (worst of 20 draws at the output), and the
+project's own row on the output's third carrier harmonic gives -33.6 dBc at ff_cold against
+-26 dBc. All of it is from the `signoff run` of the commit that carries this table, on the
+schematic (no layout is drawn yet).
 
 Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
