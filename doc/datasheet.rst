@@ -178,6 +178,8 @@ grid up to 13.5 GHz apart from the carrier and the image.
 Plots
 -----
 
+The plots are made by ``doc/plots.py`` from the tt folders of the bands and hop runs.
+
 .. image:: plots/spectrum.png
 
 Output spectrum of the three bands at tt, each over one 3.788 ns window (bands bench).
