@@ -25,5 +25,9 @@ divider trim:
 signoff:
 	signoff run $(CONFIG)
 
+# datasheet plots from the tt runs of the last signoff run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/cicada_hop/spec/bands/tt build/signoff/cicada_hop/spec/hop/tt
+
 clean:
 	rm -rf build

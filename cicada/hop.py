@@ -40,17 +40,15 @@ def hop_figures(t, waves, vdd):
         raise MeasurementError("no HOP edge in the waveform")
     ends = list(edges[1:]) + [t[-1]]
     vdiff = waves["v(out_p)"] - waves["v(out_n)"]
+    line_edges = np.sort(np.concatenate([crossings(t, waves[name], half, rising)
+                                         for name in LINES for rising in (True, False)]))
 
     hops = []
     for start, end in zip(edges, ends):
         bits = [np.interp(start, t, waves[name]) > half for name in ("v(band1)", "v(band0)")]
         band = commanded_band(*bits)
         result = settling(t, vdiff, start, end, CARRIER_HZ[band])
-        delays = [line_edges[(line_edges > start) & (line_edges < start + 3e-9)] - start
-                  for line_edges in (np.sort(np.concatenate([crossings(t, waves[name], half, True),
-                                                             crossings(t, waves[name], half, False)]))
-                                     for name in LINES)]
-        delays = np.concatenate(delays)
+        delays = line_edges[(line_edges > start) & (line_edges < start + 3e-9)] - start
         if delays.size == 0:
             raise MeasurementError(f"no switch line moved after the HOP edge at {start * 1e9:.3f} ns")
         hops.append({
