@@ -57,8 +57,6 @@ COUTN out_n 0 100f
 
 .control
 set num_threads=1
-op
-echo "op_converged = 1"
 tran 2p 37.8n 0 2p
 set wr_singlescale
 set wr_vecnames

@@ -75,8 +75,6 @@ VGN0 gn0 0 0
 
 .control
 set num_threads=1
-op
-echo "op_converged = 1"
 tran 2p 24n 0 2p
 set wr_singlescale
 set wr_vecnames
