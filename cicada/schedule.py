@@ -1,0 +1,93 @@
+"""Band-select schedules for the whole-circuit decks: BAND and HOP sources and their segments."""
+
+import math
+from dataclasses import dataclass
+
+from cicada.waves import MeasurementError
+
+CLOCK_HZ = 1.056e9
+CLOCK_PERIOD_S = 1.0 / CLOCK_HZ
+IF_PERIOD_S = 2.0 / CLOCK_HZ
+
+# Pin timing as the architecture gives it: 50 ps edges, BAND settled 1 ns before HOP
+EDGE_S = 50e-12
+BAND_LEAD_S = 1e-9
+HOP_HIGH_S = 2e-9
+
+# HOP's 50 % point lands this long after a rising clock crossing at offset 0
+AFTER_CLOCK_EDGE_S = 20e-12
+
+# (BAND1, BAND0) for each band; reset leaves band 2
+BAND_BITS = {1: (0, 1), 2: (1, 0), 3: (1, 1)}
+
+
+@dataclass(frozen=True)
+class Segment:
+    band: int
+    hop_s: float
+    end_s: float
+
+
+def hop_offsets(count):
+    """count HOP offsets spread evenly over one IF period, the first at zero."""
+    if count < 1:
+        raise MeasurementError("need at least one HOP offset")
+    return [index * IF_PERIOD_S / count for index in range(count)]
+
+
+def segments(bands, first_hop_s, segment_s, offset_s, stop_s):
+    """One Segment a band: HOP edges segment_s apart, each offset_s after a clock edge.
+
+    The first edge is the earliest clock-aligned one at or after first_hop_s. The last segment
+    ends at stop_s.
+    """
+    if not bands:
+        raise MeasurementError("a schedule needs at least one band")
+    for band in bands:
+        if band not in BAND_BITS:
+            raise MeasurementError(f"no band {band!r}")
+    if not 0.0 <= offset_s < IF_PERIOD_S:
+        raise MeasurementError(f"offset {offset_s:.3e} s is outside one IF period")
+    if segment_s < BAND_LEAD_S + HOP_HIGH_S + EDGE_S:
+        raise MeasurementError(f"segment {segment_s:.3e} s is too short for the pin timing")
+
+    # Whole clock periods keep every edge at the same clock phase
+    periods = math.ceil(segment_s / CLOCK_PERIOD_S - 1e-9)
+    step = periods * CLOCK_PERIOD_S
+    first = math.ceil((first_hop_s - AFTER_CLOCK_EDGE_S - offset_s) / CLOCK_PERIOD_S - 1e-9)
+    start = first * CLOCK_PERIOD_S + AFTER_CLOCK_EDGE_S + offset_s
+    hops = [start + index * step for index in range(len(bands))]
+    if hops[0] < BAND_LEAD_S + EDGE_S:
+        raise MeasurementError("the first HOP edge leaves no room for BAND to settle")
+    ends = hops[1:] + [stop_s]
+    if stop_s <= hops[-1]:
+        raise MeasurementError(f"the run stops at {stop_s:.3e} s, before the last HOP edge")
+    return [Segment(band, hop, end) for band, hop, end in zip(bands, hops, ends)]
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time * 1e9:.5f}n {level}" for time, level in points) + ")"
+
+
+def sources(schedule, high="{vdd}"):
+    """SPICE lines for VB1, VB0 and VHOP, driving band_s nodes from reset (band 2) through schedule."""
+    bit_points = ([(0.0, "0")], [(0.0, "0")])
+    levels = list(BAND_BITS[2])
+    for index in (0, 1):
+        bit_points[index][0] = (0.0, high if levels[index] else "0")
+    hop_points = [(0.0, "0")]
+    for segment in schedule:
+        change = segment.hop_s - BAND_LEAD_S - EDGE_S / 2
+        for index, wanted in enumerate(BAND_BITS[segment.band]):
+            if wanted != levels[index]:
+                old, new = (high, "0") if levels[index] else ("0", high)
+                bit_points[index].extend([(change, old), (change + EDGE_S, new)])
+                levels[index] = wanted
+        rise = segment.hop_s - EDGE_S / 2
+        fall = rise + EDGE_S + HOP_HIGH_S
+        hop_points.extend([(rise, "0"), (rise + EDGE_S, high), (fall, high), (fall + EDGE_S, "0")])
+    return [
+        f"VB1 band1_s 0 {_pwl(bit_points[0])}",
+        f"VB0 band0_s 0 {_pwl(bit_points[1])}",
+        f"VHOP hop_s 0 {_pwl(hop_points)}",
+    ]
