@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cicada_hop.toml
 
-.PHONY: setup tables test typical bands hop divider trim signoff plots clean
+.PHONY: setup tables test typical bands hop divider trim signoff plots layout layout-plot core-signoff clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -24,6 +24,18 @@ divider trim:
 
 signoff:
 	signoff run $(CONFIG)
+
+# drawn mixer core; GDS stays in build/
+layout: build/gds/mixer_core.gds
+
+build/gds/mixer_core.gds: layout/mixer_core.py
+	$(PYTHON) layout/mixer_core.py $@
+
+layout-plot: build/gds/mixer_core.gds
+	$(PYTHON) layout/plot.py $< doc/plots/mixer_core.png
+
+core-signoff: layout
+	signoff run signoff/mixer_core.toml
 
 # datasheet plots from the tt runs of the last signoff run
 plots:

@@ -1,0 +1,531 @@
+"""mixer_core layout for SKY130: the two Gilbert cells of ssb_mixer and band_bank, drawn with gdstk."""
+
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+# Device sizes (um). Keep them equal to circuit/ssb_mixer.spice and circuit/band_bank.spice.
+RF = dict(w=32, l=0.15, nf=4)
+LO = dict(w=24, l=0.15, nf=4)
+R_RF = dict(w=14, l=1.0)
+R_LO = dict(w=5.73, l=0.55)
+MIM_FIXED = dict(w=10.25, l=10.25)
+MIM_A = dict(w=10.2, l=10.2)
+MIM_B = dict(w=12.5, l=12.5)
+SWITCH_A = dict(w=48, l=0.15, nf=8)
+SWITCH_B = dict(w=72, l=0.15, nf=12)
+PULL_DOWN = dict(w=1, l=0.15, nf=1)
+UNITS = 2
+
+# Placement
+PITCH = 2.6
+TRACK = 0.4
+TRACK_PITCH = 0.8
+STUB = 0.36
+RES_GAP = 1.3
+CAP_GAP = 2.4
+SPINE = 1.0
+
+LAYERS = dict(
+    diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), polyres=(66, 13), li=(67, 20), mcon=(67, 44),
+    met1=(68, 20), via1=(68, 44), met2=(69, 20), via2=(69, 44), met3=(70, 20), via3=(70, 44), met4=(71, 20),
+    capm=(89, 44), rpm=(86, 20), nsdm=(93, 44), psdm=(94, 20), npc=(95, 20), lvtn=(125, 44),
+)
+PIN = {"met1": (68, 16, 5), "met2": (69, 16, 5)}
+
+cell = gdstk.Cell("mixer_core")
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    layer, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+
+def cuts(layer, x0, y0, x1, y1, size, space):
+    """Fill a box with square cuts, centred, as many as fit."""
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    pitch = size + space
+    columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = snap(left + column * pitch), snap(bottom + row * pitch)
+            rect(layer, x, y, x + size, y + size)
+
+
+def via(x, y, lower, upper):
+    """Via stack centred on (x, y) from metal level lower to upper (li is 0)."""
+    x, y = snap(x), snap(y)
+    for level in range(lower, upper):
+        if level == 0:
+            rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+            rect("li", x - 0.085, y - 0.17, x + 0.085, y + 0.17)
+            rect("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        elif level == 1:
+            rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            rect("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+            rect("met2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+        elif level == 2:
+            rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            rect("met2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+            rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        elif level == 3:
+            rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+            rect("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def label(net, layer, x, y):
+    pin, datatype, text = PIN[layer]
+    rect(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cell.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)), layer=pin, datatype=datatype))
+    cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=pin, texttype=text))
+
+
+class Tracks:
+    """Horizontal met2 tracks, one per net, reached by vertical stubs (met1 from gates and heads, met3 from drains)."""
+
+    def __init__(self):
+        self.y, self.x = {}, {}
+
+    def add(self, net, y):
+        self.y[net], self.x[net] = y, []
+
+    def stub(self, net, x, y, layer="met3"):
+        track, x = self.y[net], snap(x)
+        width = STUB if layer == "met3" else 0.32
+        ends = sorted((y, track))
+        rect(layer, x - width / 2, ends[0] - 0.2, x + width / 2, ends[1] + 0.2)
+        via(x, track, 1 if layer == "met1" else 2, 2 if layer == "met1" else 3)
+        self.x[net].append(x)
+
+    def draw(self, groups=()):
+        span = {net: (min(xs) - 0.3, max(xs) + 0.3) for net, xs in self.x.items() if xs}
+        # Tracks of one group share one length, so P and N (and I and Q) see equal wire.
+        for group in groups:
+            left = min(span[net][0] for net in group)
+            right = max(span[net][1] for net in group)
+            for net in group:
+                span[net] = (left, right)
+        for net, (left, right) in span.items():
+            y = self.y[net]
+            rect("met2", left, y - TRACK / 2, right, y + TRACK / 2)
+        return span
+
+
+def tap_row(x0, x1, y):
+    """Substrate tap strip, 0.44 um high, bottom edge at y; its met1 carries VSS."""
+    rect("tap", x0, y, x1, y + 0.44)
+    rect("psdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.565)
+    cuts("licon", x0 + 0.1, y + 0.135, x1 - 0.1, y + 0.305, 0.17, 0.17)
+    rect("li", x0, y, x1, y + 0.44)
+    cuts("mcon", x0 + 0.1, y + 0.135, x1 - 0.1, y + 0.305, 0.17, 0.19)
+    rect("met1", x0, y, x1, y + 0.44)
+
+
+def mos(x, y, fingers, width, length, nets, gate_side, ends):
+    """One transistor unit: diffusion from x (left) and y (bottom), `fingers` gates, strips named by nets.
+
+    ends maps a strip net to "top" or "bottom" (via1 and a met2 collector at that end of the
+    diffusion) or "tap" (the caller extends its met1). Returns strip x, collector boxes and the
+    gate bar's met1 box.
+    """
+    pitch = length + 0.33
+    strips = [x + 0.145 + index * pitch for index in range(fingers + 1)]
+    right = strips[-1] + 0.145
+    gates = [strip + pitch / 2 for strip in strips[:-1]]
+
+    def v(value):
+        return y + value if gate_side == "bottom" else y + width - value
+
+    def box(layer, x0, v0, x1, v1):
+        rect(layer, x0, v(v0), x1, v(v1))
+
+    box("diff", x, 0, right, width)
+    box("nsdm", x - 0.125, -0.125, right + 0.125, width + 0.125)
+
+    # gates and their bar
+    bar_left = min(gates[0] - length / 2, gates[0] - 0.165)
+    bar_right = max(gates[-1] + length / 2, gates[-1] + 0.165)
+    for gate in gates:
+        box("poly", gate - length / 2, -0.58, gate + length / 2, width + 0.13)
+    box("poly", bar_left, -0.58, bar_right, -0.25)
+    licon_row = (v(-0.5), v(-0.33))
+    cuts("licon", bar_left + 0.08, licon_row[0], bar_right - 0.08, licon_row[1], 0.17, 0.17)
+    box("npc", bar_left - 0.02, -0.6, bar_right + 0.02, -0.23)
+    box("li", bar_left, -0.5, bar_right, -0.33)
+    cuts("mcon", bar_left + 0.06, licon_row[0], bar_right - 0.06, licon_row[1], 0.17, 0.19)
+    box("met1", bar_left, -0.53, bar_right, -0.3)
+    gate_bar = (bar_left, min(v(-0.53), v(-0.3)), bar_right, max(v(-0.53), v(-0.3)))
+
+    # source and drain strips
+    for strip in strips:
+        cuts("licon", strip - 0.085, v(0.065), strip + 0.085, v(width - 0.065), 0.17, 0.17)
+        box("li", strip - 0.085, -0.02, strip + 0.085, width + 0.02)
+        cuts("mcon", strip - 0.085, v(0.06), strip + 0.085, v(width - 0.06), 0.17, 0.19)
+        box("met1", strip - 0.13, 0, strip + 0.13, width)
+
+    collectors = {}
+    for net in dict.fromkeys(nets):
+        end = ends[net]
+        if end == "tap":
+            continue
+        level = y + width - 0.2 if end == "top" else y + 0.2
+        members = [strip for strip, name in zip(strips, nets) if name == net]
+        for strip in members:
+            rect("via1", strip - 0.075, level - 0.075, strip + 0.075, level + 0.075)
+        rect("met2", members[0] - 0.19, level - 0.19, members[-1] + 0.19, level + 0.19)
+        collectors[net] = (members, level)
+    return strips, collectors, gate_bar, (x, right)
+
+
+def resistor(cx, cy, width, length, horizontal=False):
+    """res_high_po with 0.19 x 2.0 um contact slots, centred on (cx, cy). Returns the two heads' met1 boxes."""
+
+    def box(layer, u0, v0, u1, v1):
+        if horizontal:
+            rect(layer, cx + v0, cy + u0, cx + v1, cy + u1)
+        else:
+            rect(layer, cx + u0, cy + v0, cx + u1, cy + v1)
+
+    half_w, half_l = width / 2, length / 2
+    end = half_l + 2.08
+    box("poly", -half_w, -end, half_w, end)
+    box("polyres", -half_w, -half_l, half_w, half_l)
+    box("npc", -half_w - 0.095, -end - 0.095, half_w + 0.095, end + 0.095)
+    box("rpm", -half_w - 0.2, -end - 0.2, half_w + 0.2, end + 0.2)
+    box("psdm", -half_w - 0.32, -end - 0.32, half_w + 0.32, end + 0.32)
+    slots = int((width - 0.57 - 0.19) / 0.71 + 1e-6) + 1
+    first = -((slots - 1) * 0.71 + 0.19) / 2
+    heads = []
+    for sign in (1, -1):
+        for index in range(slots):
+            u = first + index * 0.71
+            box("licon", u, sign * half_l, u + 0.19, sign * (half_l + 2.0))
+        box("li", -half_w, sign * (half_l - 0.08), half_w, sign * (half_l + 2.08))
+        inner, outer = sorted((sign * (half_l + 0.1), sign * (half_l + 1.94)))
+        if horizontal:
+            cuts("mcon", cx + inner, cy - half_w + 0.12, cx + outer, cy + half_w - 0.12, 0.17, 0.19)
+        else:
+            cuts("mcon", cx - half_w + 0.12, cy + inner, cx + half_w - 0.12, cy + outer, 0.17, 0.19)
+        u0, u1, v0, v1 = -half_w + 0.02, half_w - 0.02, sign * (half_l - 0.025), sign * (half_l + 2.02)
+        box("met1", u0, v0, u1, v1)
+        if horizontal:
+            heads.append((cx + min(v0, v1), cy + u0, cx + max(v0, v1), cy + u1))
+        else:
+            heads.append((cx + u0, cy + min(v0, v1), cx + u1, cy + max(v0, v1)))
+    return heads
+
+
+def mim(cx, y0, width, length):
+    """cap_mim_m3_1 with its top plate (capm, via3, met4) over a met3 bottom plate; y0 is the capm's bottom."""
+    x0, x1, y1 = cx - width / 2, cx + width / 2, y0 + length
+    rect("capm", x0, y0, x1, y1)
+    rect("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    cuts("via3", x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, 0.2, 0.2)
+    rect("met4", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+    return x0, y0, x1, y1
+
+
+def tank_drops(x0, x1, count, avoid):
+    """x positions in [x0, x1] for drops from the band bank to the tank tracks, clear of the LO drain stubs."""
+    free = [x for x in (snap(x0 + index * 0.05) for index in range(int((x1 - x0) / 0.05) + 1))
+            if all(abs(x - other) >= 1.0 for other in avoid)]
+    picks = [free[round(index * (len(free) - 1) / max(1, count - 1))] for index in range(count)] if free else []
+    result = []
+    for x in picks:
+        if all(abs(x - other) >= 1.2 for other in result):
+            result.append(x)
+    return result
+
+
+def build():
+    tracks = Tracks()
+    lvt_boxes, rf_boxes = [], []
+
+    rf_fingers, lo_fingers = RF["nf"] // UNITS, LO["nf"] // UNITS
+    rf_finger_w, lo_finger_w = RF["w"] / RF["nf"], LO["w"] / LO["nf"]
+    pairs = ["IA", "QA", "IC", "QC", "IB", "QB", "ID", "QD"]
+    order = pairs + pairs[::-1]
+    cell_nets = {}
+    for side in "IQ":
+        low = side.lower()
+        lo_p, lo_n = f"LO_{side}P", f"LO_{side}N"
+        if_p, if_n = f"IF_{side}P", f"IF_{side}N"
+        cell_nets[side + "A"] = dict(gate_rf=if_p, gate_lo=lo_p, drain="TANK_P", sw=f"swa_{low}", sr=f"sra_{low}")
+        cell_nets[side + "B"] = dict(gate_rf=if_p, gate_lo=lo_n, drain="TANK_N", sw=f"swb_{low}", sr=f"srb_{low}")
+        cell_nets[side + "C"] = dict(gate_rf=if_n, gate_lo=lo_p, drain="TANK_N", sw=f"swc_{low}", sr=f"src_{low}")
+        cell_nets[side + "D"] = dict(gate_rf=if_n, gate_lo=lo_n, drain="TANK_P", sw=f"swd_{low}", sr=f"srd_{low}")
+
+    def unit_width(fingers, length):
+        return 0.29 + fingers * (length + 0.33)
+
+    # vertical plan, bottom up
+    y = 0.0
+    tracks.add("TAIL_I", y)
+    tracks.add("TAIL_Q", y + TRACK_PITCH)
+    rrf_y = y + TRACK_PITCH + 1.2 + R_RF["w"] / 2
+    y = rrf_y + R_RF["w"] / 2 + 1.2
+    sr_nets = [cell_nets[name]["sr"] for name in ["IA", "IB", "IC", "ID", "QA", "QB", "QC", "QD"]]
+    for index, net in enumerate(sr_nets):
+        tracks.add(net, y + index * TRACK_PITCH)
+    y += len(sr_nets) * TRACK_PITCH + 0.6
+    for index, net in enumerate(["IF_IP", "IF_IN", "IF_QP", "IF_QN"]):
+        tracks.add(net, y + index * TRACK_PITCH)
+    rf_y = y + 3 * TRACK_PITCH + 1.3
+    rf_tap = rf_y + rf_finger_w + 0.6
+    y = rf_tap + 0.44 + 0.8
+    lower = ["swb_i", "swd_i", "swb_q", "swd_q"]
+    upper = ["swa_i", "swc_i", "swa_q", "swc_q"]
+    for index, net in enumerate(lower):
+        tracks.add(net, y + index * TRACK_PITCH)
+    rlo_y = y + 3 * TRACK_PITCH + 0.4 + R_LO["l"] / 2 + 0.1
+    y = rlo_y + R_LO["l"] / 2 + 0.5
+    for index, net in enumerate(upper):
+        tracks.add(net, y + index * TRACK_PITCH)
+    y += 3 * TRACK_PITCH + 1.0
+    for index, net in enumerate(["LO_QN", "LO_QP", "LO_IN", "LO_IP"]):
+        tracks.add(net, y + index * TRACK_PITCH)
+    lo_y = y + 3 * TRACK_PITCH + 1.3
+    lo_tap = lo_y + lo_finger_w + 0.6
+    y = lo_tap + 0.44 + 0.8
+    tracks.add("TANK_N", y)
+    tracks.add("TANK_P", y + TRACK_PITCH + 0.4)
+    cap_y = y + TRACK_PITCH + 0.4 + TRACK / 2 + 2.0
+
+    # mixer rows: LO units at half pitches, RF units at whole pitches, so their stubs interleave
+    lo_units = [(index + 0.5) * PITCH for index in range(-9, 9)]
+    rf_units = [index * PITCH for index in range(-9, 10)]
+    lo_names = [None] + order[:8] + order[8:] + [None]
+    rf_names = [None] + order[:8] + [None] + order[8:] + [None]
+    row_edges = []
+
+    def mixer_row(centres, names, row_y, tap_y, fingers, finger_w, length, gate_key, kind):
+        span = unit_width(fingers, length)
+        first_gate, last_gate = None, None
+        for centre, name in zip(centres, names):
+            left = centre - span / 2
+            nets = [("S" if index % 2 == 0 else "D") for index in range(fingers + 1)]
+            if name is None:
+                strips, _, bar, _ = mos(left, row_y, fingers, finger_w, length, ["VSS"] * len(nets), "bottom", {"VSS": "tap"})
+                for strip in strips:
+                    rect("met1", strip - 0.13, row_y, strip + 0.13, tap_y + 0.2)
+                rect("met1", strips[0] - 0.13, bar[1], strips[-1] + 0.13, row_y + 0.1)
+            else:
+                netmap = cell_nets[name]
+                source = netmap["sw"] if kind == "lo" else netmap["sr"]
+                drain = netmap["drain"] if kind == "lo" else netmap["sw"]
+                named = [source if tag == "S" else drain for tag in nets]
+                strips, collectors, bar, _ = mos(left, row_y, fingers, finger_w, length, named, "bottom",
+                                                 {source: "bottom", drain: "top"})
+                tracks.stub(netmap[gate_key], centre, bar[1] + 0.1, layer="met1")
+                for net in (source, drain):
+                    members, level = collectors[net]
+                    x = centre if members[0] - 0.01 <= centre <= members[-1] + 0.01 else members[0]
+                    rect("via2", x - 0.1, level - 0.1, x + 0.1, level + 0.1)
+                    tracks.stub(net, x, level)
+            gates = [strip + (length + 0.33) / 2 for strip in strips[:-1]]
+            first_gate = gates[0] if first_gate is None else first_gate
+            last_gate = gates[-1]
+        left_edge, right_edge = centres[0] - span / 2, centres[-1] + span / 2
+        row_edges.append((left_edge, right_edge))
+        tap_row(left_edge, right_edge, tap_y)
+        return first_gate - length / 2, last_gate + length / 2
+
+    gate_left, gate_right = mixer_row(lo_units, lo_names, lo_y, lo_tap, lo_fingers, lo_finger_w, LO["l"], "gate_lo", "lo")
+    rect("lvtn", gate_left - 0.18, lo_y - 0.18, gate_right + 0.18, lo_y + lo_finger_w + 0.18)
+    mixer_row(rf_units, rf_names, rf_y, rf_tap, rf_fingers, rf_finger_w, RF["l"], "gate_rf", "rf")
+
+    # R_LO between the switch source tracks, with its heads under them; dummies at both ends
+    rlo_names = [None, ("swa_i", "swb_i"), ("swc_q", "swd_q"), ("swa_q", "swb_q"), ("swc_i", "swd_i"), None]
+    rlo_pitch = R_LO["w"] + RES_GAP
+    dummies = []
+    for index, nets in enumerate(rlo_names):
+        cx = (index - (len(rlo_names) - 1) / 2) * rlo_pitch
+        top_head, bottom_head = resistor(cx, rlo_y, R_LO["w"], R_LO["l"])
+        if nets is None:
+            rect("met1", top_head[0], bottom_head[1], top_head[2], top_head[3])
+            dummies.append((cx, rlo_y, top_head))
+            continue
+        high, low = nets
+        rect("met1", top_head[0], top_head[1], top_head[2], tracks.y[upper[-1]] + 0.25)
+        rect("met1", bottom_head[0], tracks.y[lower[0]] - 0.25, bottom_head[2], bottom_head[3])
+        for net in (high, low):
+            via(cx, tracks.y[net], 1, 2)
+            tracks.x[net].append(cx)
+
+    # R_RF in one row, heads left and right; dummies at both ends
+    rrf_names = [None, "IA", "QC", "QB", "ID", "IC", "QA", "QD", "IB", None]
+    rrf_pitch = R_RF["l"] + 2 * 2.08 + RES_GAP
+    for index, name in enumerate(rrf_names):
+        cx = (index - (len(rrf_names) - 1) / 2) * rrf_pitch
+        first, second = resistor(cx, rrf_y, R_RF["w"], R_RF["l"], horizontal=True)
+        heads = sorted((first, second))
+        if name is None:
+            rect("met1", heads[0][0], heads[0][1], heads[1][2], heads[0][3])
+            dummies.append((cx, rrf_y, heads[0]))
+            continue
+        # the left half keeps its source head outside, the right half mirrors it
+        source_head, tail_head = (heads[0], heads[1]) if cx < 0 else (heads[1], heads[0])
+        x_source = (source_head[0] + source_head[2]) / 2
+        x_tail = (tail_head[0] + tail_head[2]) / 2
+        tracks.stub(cell_nets[name]["sr"], x_source, source_head[3] - 0.3, layer="met1")
+        tail = "TAIL_I" if name[0] == "I" else "TAIL_Q"
+        tracks.stub(tail, x_tail, tail_head[1] + 0.3, layer="met1")
+
+    # band bank: caps over the tank tracks, mirrored about x = 0
+    lo_stubs = lo_units
+    fixed = mim(0, cap_y, MIM_FIXED["w"], MIM_FIXED["l"])
+    a_centre = MIM_FIXED["w"] / 2 + CAP_GAP + MIM_A["w"] / 2
+    b_centre = a_centre + MIM_A["w"] / 2 + CAP_GAP + MIM_B["w"] / 2
+    caps = {
+        "a_p": mim(-a_centre, cap_y, MIM_A["w"], MIM_A["l"]),
+        "a_n": mim(a_centre, cap_y, MIM_A["w"], MIM_A["l"]),
+        "b_p": mim(-b_centre, cap_y, MIM_B["w"], MIM_B["l"]),
+        "b_n": mim(b_centre, cap_y, MIM_B["w"], MIM_B["l"]),
+    }
+    tank_p, tank_n = tracks.y["TANK_P"], tracks.y["TANK_N"]
+
+    def top_plate_drops(box, net, count):
+        left = tank_drops(-box[2] + 0.6, -box[0] - 0.6, count, lo_stubs) if box[0] > 0 else None
+        xs = [-x for x in left] if left else tank_drops(box[0] + 0.6, box[2] - 0.6, count, lo_stubs)
+        for x in xs:
+            rect("met4", x - 0.3, tracks.y[net] - 0.3, x + 0.3, box[1] + 0.5)
+            via(x, tracks.y[net], 2, 4)
+            rect("met3", x - 0.25, tracks.y[net] - 0.25, x + 0.25, tracks.y[net] + 0.25)
+            tracks.x[net].append(x)
+
+    for net, box in caps.items():
+        top_plate_drops(box, "TANK_P" if net.endswith("p") else "TANK_N", 3)
+    # fixed cap: top plate to TANK_P on its left, bottom plate to TANK_N on its right
+    left_drops = tank_drops(fixed[0] + 0.6, -0.6, 2, lo_stubs)
+    right_drops = [-x for x in left_drops]
+    rect("met4", left_drops[0] - 0.3, tank_p - 0.3, left_drops[-1] + 0.3, fixed[1] + 0.5)
+    for x in left_drops:
+        via(x, tank_p, 2, 4)
+        tracks.x["TANK_P"].append(x)
+    for x in right_drops:
+        rect("met3", x - 0.3, tank_n - 0.3, x + 0.3, fixed[1])
+        via(x, tank_n, 2, 3)
+        tracks.x["TANK_N"].append(x)
+
+    # band switches above the caps, each split in two mirrored units, with their pull-downs
+    top_cap = max(box[3] for box in caps.values())
+    c0 = top_cap + 0.2 + 1.6
+    for index, net in enumerate(["b_p", "a_p", "a_n", "b_n"]):
+        tracks.add(net, c0 + index * TRACK_PITCH)
+    switch_tap = c0 + 3 * TRACK_PITCH + 1.0
+    sw_finger = SWITCH_A["w"] / SWITCH_A["nf"]
+    switch_y = switch_tap + 0.44 + 0.6
+    for net, box in caps.items():
+        # bottom plate up to its track at the cap's outer end
+        x = box[0] + 0.6 if net.endswith("p") else box[2] - 0.6
+        rect("met3", x - 0.3, box[3], x + 0.3, tracks.y[net] + 0.25)
+        via(x, tracks.y[net], 2, 3)
+        tracks.x[net].append(x)
+
+    sb_finger = SWITCH_B["w"] / SWITCH_B["nf"]
+    pd_finger = PULL_DOWN["w"] / PULL_DOWN["nf"]
+    parts = [("pull", "b", "CAP_B"), ("switch", "b", "CAP_B"), ("pull", "a", "CAP_A"), ("switch", "a", "CAP_A")]
+    x = 0.7
+    placed = []
+    for kind, bank, gate in reversed(parts):
+        spec = PULL_DOWN if kind == "pull" else (SWITCH_A if bank == "a" else SWITCH_B)
+        fingers = spec["nf"] // (1 if kind == "pull" else UNITS)
+        width = unit_width(fingers, spec["l"])
+        placed.append((x, width, kind, bank, gate, spec, fingers))
+        x += width + 1.2
+    switch_top = switch_y + max(sw_finger, sb_finger, pd_finger)
+    gate_tracks_y = switch_top + 1.3
+    tracks.add("CAP_A", gate_tracks_y)
+    tracks.add("CAP_B", gate_tracks_y + TRACK_PITCH)
+    switch_edges = []
+    for side in (1, -1):
+        near, far = ("p", "n") if side < 0 else ("n", "p")
+        for left, width, kind, bank, gate, spec, fingers in placed:
+            x0 = left if side > 0 else -left - width
+            finger_w = spec["w"] / spec["nf"]
+            own = f"{bank}_{near}"
+            other = f"{bank}_{far}"
+            if kind == "pull":
+                nets = [own, "VSS"] if side > 0 else ["VSS", own]
+                strips, collectors, bar, _ = mos(x0, switch_y, 1, finger_w, spec["l"], nets, "top",
+                                                 {own: "bottom", "VSS": "tap"})
+                vss = strips[nets.index("VSS")]
+                rect("met1", vss - 0.13, switch_tap + 0.2, vss + 0.13, switch_y + 0.1)
+                members, level = collectors[own]
+                rect("via2", members[0] - 0.1, level - 0.1, members[0] + 0.1, level + 0.1)
+                tracks.stub(own, members[0], level)
+            else:
+                pattern = [own if index % 2 == 0 else other for index in range(fingers + 1)]
+                if side < 0:
+                    pattern = pattern[::-1]
+                strips, collectors, bar, _ = mos(x0, switch_y, fingers, finger_w, spec["l"], pattern, "top",
+                                                 {own: "top", other: "bottom"})
+                for net in (own, other):
+                    members, level = collectors[net]
+                    pick = members[0] if side > 0 else members[-1]
+                    if net == other:
+                        pick = members[-1] if side > 0 else members[0]
+                    rect("via2", pick - 0.1, level - 0.1, pick + 0.1, level + 0.1)
+                    tracks.stub(net, pick, level)
+            tracks.stub(gate, (bar[0] + bar[2]) / 2, bar[1] + 0.1, layer="met1")
+            switch_edges.append((x0, x0 + width))
+    switch_left = min(edge[0] for edge in switch_edges)
+    switch_right = max(edge[1] for edge in switch_edges)
+    tap_row(switch_left, switch_right, switch_tap)
+
+    # tracks, with P/N and I/Q groups drawn to one length
+    spans = tracks.draw(groups=[
+        ["TANK_P", "TANK_N"], ["LO_IP", "LO_IN", "LO_QP", "LO_QN"], ["IF_IP", "IF_IN", "IF_QP", "IF_QN"],
+        ["TAIL_I", "TAIL_Q"], upper + lower, sr_nets, ["a_p", "a_n", "b_p", "b_n"], ["CAP_A", "CAP_B"],
+    ])
+
+    # VSS spines on both sides, joined by the tap rows and the dummy resistors
+    reach = max(b_centre + MIM_B["w"] / 2 + 0.2, *(abs(edge) for pair in row_edges for edge in pair),
+                *(abs(edge) for pair in spans.values() for edge in pair),
+                (len(rrf_names) / 2) * rrf_pitch) + 1.5
+    top = gate_tracks_y + TRACK_PITCH + 1.0
+    for sign in (-1, 1):
+        rect("met1", sign * reach, -1.0, sign * (reach + SPINE), top)
+    for tap_y in (lo_tap, rf_tap):
+        for sign in (-1, 1):
+            edge = max(abs(pair[0]) for pair in row_edges)
+            rect("met1", sign * (edge - 0.1), tap_y, sign * reach, tap_y + 0.44)
+    for sign in (-1, 1):
+        edge = switch_right if sign > 0 else -switch_left
+        rect("met1", sign * (edge - 0.1), switch_tap, sign * reach, switch_tap + 0.44)
+    for cx, cy, head in dummies:
+        sign = 1 if cx > 0 else -1
+        edge = head[2] if sign > 0 else head[0]
+        rect("met1", edge - sign * 0.1, cy - 0.3, sign * reach, cy + 0.3)
+
+    # ports
+    for net in ["LO_IP", "LO_IN", "LO_QP", "LO_QN", "IF_IP", "IF_IN", "IF_QP", "IF_QN",
+                "TANK_P", "TANK_N", "TAIL_I", "TAIL_Q", "CAP_A", "CAP_B"]:
+        label(net, "met2", spans[net][0] + 0.2, tracks.y[net])
+    label("VSS", "met1", -reach - SPINE / 2, top - 1.0)
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/mixer_core.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    build()
+    library = gdstk.Library("mixer_core", unit=1e-6, precision=5e-9)
+    library.add(cell)
+    library.write_gds(out)
+
+
+if __name__ == "__main__":
+    main()
