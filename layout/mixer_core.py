@@ -1,6 +1,5 @@
 """mixer_core layout for SKY130: the two Gilbert cells of ssb_mixer and band_bank, drawn with gdstk."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -20,7 +19,7 @@ PULL_DOWN = dict(w=1, l=0.15, nf=1)
 UNITS = 2
 
 # Placement
-PITCH = 2.6
+UNIT_GAP = 1.35
 TRACK = 0.4
 TRACK_PITCH = 0.8
 STUB = 0.36
@@ -252,8 +251,9 @@ def tank_drops(x0, x1, count, avoid):
 
 def build():
     tracks = Tracks()
-    lvt_boxes, rf_boxes = [], []
 
+    for spec in (RF, LO, SWITCH_A, SWITCH_B):
+        assert spec["nf"] % UNITS == 0, "every split device needs a whole number of fingers a unit"
     rf_fingers, lo_fingers = RF["nf"] // UNITS, LO["nf"] // UNITS
     rf_finger_w, lo_finger_w = RF["w"] / RF["nf"], LO["w"] / LO["nf"]
     pairs = ["IA", "QA", "IC", "QC", "IB", "QB", "ID", "QD"]
@@ -270,6 +270,8 @@ def build():
 
     def unit_width(fingers, length):
         return 0.29 + fingers * (length + 0.33)
+
+    pitch = max(unit_width(rf_fingers, RF["l"]), unit_width(lo_fingers, LO["l"])) + UNIT_GAP
 
     # vertical plan, bottom up
     y = 0.0
@@ -305,8 +307,8 @@ def build():
     cap_y = y + TRACK_PITCH + 0.4 + TRACK / 2 + 2.0
 
     # mixer rows: LO units at half pitches, RF units at whole pitches, so their stubs interleave
-    lo_units = [(index + 0.5) * PITCH for index in range(-9, 9)]
-    rf_units = [index * PITCH for index in range(-9, 10)]
+    lo_units = [(index + 0.5) * pitch for index in range(-9, 9)]
+    rf_units = [index * pitch for index in range(-9, 10)]
     lo_names = [None] + order[:8] + order[8:] + [None]
     rf_names = [None] + order[:8] + [None] + order[8:] + [None]
     row_edges = []
@@ -385,7 +387,6 @@ def build():
         tracks.stub(tail, x_tail, tail_head[1] + 0.3, layer="met1")
 
     # band bank: caps over the tank tracks, mirrored about x = 0
-    lo_stubs = lo_units
     fixed = mim(0, cap_y, MIM_FIXED["w"], MIM_FIXED["l"])
     a_centre = MIM_FIXED["w"] / 2 + CAP_GAP + MIM_A["w"] / 2
     b_centre = a_centre + MIM_A["w"] / 2 + CAP_GAP + MIM_B["w"] / 2
@@ -398,8 +399,8 @@ def build():
     tank_p, tank_n = tracks.y["TANK_P"], tracks.y["TANK_N"]
 
     def top_plate_drops(box, net, count):
-        left = tank_drops(-box[2] + 0.6, -box[0] - 0.6, count, lo_stubs) if box[0] > 0 else None
-        xs = [-x for x in left] if left else tank_drops(box[0] + 0.6, box[2] - 0.6, count, lo_stubs)
+        left = tank_drops(-box[2] + 0.6, -box[0] - 0.6, count, lo_units) if box[0] > 0 else None
+        xs = [-x for x in left] if left else tank_drops(box[0] + 0.6, box[2] - 0.6, count, lo_units)
         for x in xs:
             rect("met4", x - 0.3, tracks.y[net] - 0.3, x + 0.3, box[1] + 0.5)
             via(x, tracks.y[net], 2, 4)
@@ -409,7 +410,7 @@ def build():
     for net, box in caps.items():
         top_plate_drops(box, "TANK_P" if net.endswith("p") else "TANK_N", 3)
     # fixed cap: top plate to TANK_P on its left, bottom plate to TANK_N on its right
-    left_drops = tank_drops(fixed[0] + 0.6, -0.6, 2, lo_stubs)
+    left_drops = tank_drops(fixed[0] + 0.6, -0.6, 2, lo_units)
     right_drops = [-x for x in left_drops]
     rect("met4", left_drops[0] - 0.3, tank_p - 0.3, left_drops[-1] + 0.3, fixed[1] + 0.5)
     for x in left_drops:
@@ -459,11 +460,13 @@ def build():
             own = f"{bank}_{near}"
             other = f"{bank}_{far}"
             if kind == "pull":
-                nets = [own, "VSS"] if side > 0 else ["VSS", own]
-                strips, collectors, bar, _ = mos(x0, switch_y, 1, finger_w, spec["l"], nets, "top",
+                nets = [own if index % 2 == 0 else "VSS" for index in range(fingers + 1)]
+                nets = nets if side > 0 else nets[::-1]
+                strips, collectors, bar, _ = mos(x0, switch_y, fingers, finger_w, spec["l"], nets, "top",
                                                  {own: "bottom", "VSS": "tap"})
-                vss = strips[nets.index("VSS")]
-                rect("met1", vss - 0.13, switch_tap + 0.2, vss + 0.13, switch_y + 0.1)
+                for strip, net in zip(strips, nets):
+                    if net == "VSS":
+                        rect("met1", strip - 0.13, switch_tap + 0.2, strip + 0.13, switch_y + 0.1)
                 members, level = collectors[own]
                 rect("via2", members[0] - 0.1, level - 0.1, members[0] + 0.1, level + 0.1)
                 tracks.stub(own, members[0], level)
