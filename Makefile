@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cicada_hop.toml
 
-.PHONY: setup tables test typical bands hop divider trim signoff plots layout layout-plot core-signoff clean
+.PHONY: setup tables test typical bands hop divider trim headroom crossed signoff plots layout layout-plot core-signoff clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -19,11 +19,23 @@ typical: bands
 bands hop:
 	signoff sim $(CONFIG) $@ --corner tt
 
-divider trim:
+divider trim headroom:
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+
+# crossed corners, outside CI: each block's shortest bench once at each corner of corners/crossed.toml
+CROSSED := ss_hot_lowrc ff_cold_highrc ff_hot_lowvdd tt_cold tt_hot
+crossed: layout
+	mkdir -p build/crossed
+	for corner in $(CROSSED); do \
+	  for bench in divider headroom bands; do \
+	    signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 \
+	      > build/crossed/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: failed" >> build/crossed/failed.log; \
+	  done; \
+	done
+	cat build/crossed/*.log
 
 # drawn mixer core; GDS stays in build/
 layout: build/gds/mixer_core.gds
