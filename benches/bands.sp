@@ -24,16 +24,18 @@ VCKN ck_n_s 0 sin(1.2 -0.3 1.056g 0 0 0)
 RCKP ck_p_s ck_p 50
 RCKN ck_n_s ck_n 50
 
-* reference current into the chip
-VREFSUP refsup 0 1.8
-IREF refsup iref 100u
+* reference current from VDD through a pfet mirror, so the IREF pin sees real compliance.
+* It follows XDUT to keep the circuit's mismatch draws first.
+IREFSET pref 0 pwl(0 0 2n 100u)
+XPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XPOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* band select: reset to band 2, then 1, 2, 3 with BAND settled 1 ns before HOP; the first
-* hop waits 6 ns after the ramp for the divider's start-up
+* band select: band 2 from reset until 12 ns for the start-up figure, then 1, 2 and 3, with
+* BAND settled 1 ns before each HOP edge
 VRST rst_s 0 pwl(0 0 3n 0 3.05n {vdd})
-VB1 band1_s 0 pwl(0 0 17n 0 17.05n {vdd})
-VB0 band0_s 0 pwl(0 0 3n 0 3.05n {vdd} 17n {vdd} 17.05n 0 27n 0 27.05n {vdd})
-VHOP hop_s 0 pulse(0 {vdd} 8n 50p 50p 2n 10n)
+VB1 band1_s 0 pwl(0 0 19.5n 0 19.55n {vdd})
+VB0 band0_s 0 pwl(0 0 11n 0 11.05n {vdd} 19.5n {vdd} 19.55n 0 28n 0 28.05n {vdd})
+VHOP hop_s 0 pulse(0 {vdd} 12n 50p 50p 2n 8.5n)
 RRST rst_s rst_n 100
 RB1 band1_s band1 100
 RB0 band0_s band0 100
@@ -53,13 +55,13 @@ VGN0 gn0 0 0
 COUTP out_p 0 100f
 COUTN out_n 0 100f
 
-.save v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n) v(vdd) i(vdd)
+.save v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n) v(vdd) i(vdd) v(iref)
 
 .control
 set num_threads=1
-tran 2p 37.8n 0 2p
+tran 2p 37.3n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata bands.txt v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n) v(vdd) i(vdd)
+wrdata bands.txt v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n) v(vdd) i(vdd) v(iref)
 .endc
 .end

@@ -1,29 +1,66 @@
 * bias_tree: every tail current from IREF
 
-* IREF (100 uA) sinks into a stack of two diodes of four 5/0.5 units, so one unit carries
-* 25 uA and every output is a whole number of units. Large tails run at Vds near 0.25 V, so
-* they stay plain mirrors.
-.subckt bias_tree IREF TAIL_I TAIL_Q TAIL_OP TAIL_ON IB_QBUF IB_DIV VDD VSS
+* Band-1 boost per mixer tail, in 25 uA units of the tail line. Held at one unit for now: 49
+* units (35 % of the tails) lowered band 1 at ss_hot from 537 to 436 mVpp at the tank, because
+* the extra current pushes the mixer tails and RF halves out of saturation.
+.param boost_units = 1
 
-* reference stack: mirror diode under a cascode diode, so the cascode bias comes from IREF
-XREF nref nref VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XRC IREF IREF nref VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* The mixer tails keep their 5/0.5 units for I/Q matching, so their gate line holds about 8 pF.
+* A 1 mA local diode gives it a 0.6 ns time constant, and native followers pre-charge it and
+* the quad_buffer and divider bias pins from replica levels, so nothing waits on 100 uA charging
+* a large gate. The followers have no loop around them and shut off near the final levels.
+.subckt bias_tree IREF CAP_B TAIL_I TAIL_Q TAIL_OP TAIL_ON IB_QBUF IB_DIV VDD VSS
+
+* reference diode alone on the pin: 25 uA a unit, L 0.25 keeps the line small
+XREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 m=4 mult=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * mixer tails, 3.5 mA = 140 units each: 5 uA/um, Vov 0.12 V, gm/gds 120 (tables: nfet L=0.5)
-XTI TAIL_I nref VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=140 mult=140 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XTQ TAIL_Q nref VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=140 mult=140 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XTI TAIL_I tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=140 mult=140 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XTQ TAIL_Q tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=140 mult=140 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
-* output buffer tails, 1.75 mA = 70 units each
-XTOP TAIL_OP nref VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=70 mult=70 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XTON TAIL_ON nref VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=70 mult=70 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* output buffer tails, 1.75 mA each. Short and narrow, so each source node sees about 25 fF
+* and the tank's common mode at twice the carrier stays off the pair's Vgs. 29 uA/um.
+XTOP TAIL_OP out_gate VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.25 nf=6 ad=5.22 as=6.96 pd=31.7 ps=41.7
+XTON TAIL_ON out_gate VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.25 nf=6 ad=5.22 as=6.96 pd=31.7 ps=41.7
 
-* 100 uA into the pfet side, cascoded
-XNS ns_d nref VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XNC pdiode IREF ns_d VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* 100 uA into the pfet side
+XNS pdiode IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 m=4 mult=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* pfet diode and the 100 uA outputs: 2.5 uA/um, Vov 0.17 V (tables: pfet L=0.5). 100 uA
-* charges the blocks' mirror gates within a few ns of the supply ramp.
-XPD pdiode pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XPQ IB_QBUF pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XPV IB_DIV pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* pfet diode and the 100 uA outputs, 25 uA units of 5/0.25 (5 uA/um, Vsg near 0.9 V)
+XPD pdiode pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XPQ IB_QBUF pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XPV IB_DIV pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* local diode of the tail line, 1 mA = 40 units. The pfet mirror is trimmed to 33:8 because
+* its output sits 0.3 V further from VDD than its diode; at 40:8 the tails ran 20 % high.
+XNL fast_diode IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 m=8 mult=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPF fast_diode fast_diode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=8 mult=8 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XPL tail_gate fast_diode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=33 mult=33 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XLD tail_gate tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=40 mult=40 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* output tail line, 175 uA diode at the tails' density
+XPO out_gate pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=7 mult=7 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XOD out_gate out_gate VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* tail line pre-charge: a native diode at 0.6 uA/um over a replica at half the tails' density
+* sets the kick level, so the follower is nearly off once the line has settled
+XPK kick pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=2 mult=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XKR kick kick kick_replica VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 m=8 mult=8 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XRD kick_replica kick_replica VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XKF VDD kick tail_gate VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* quad_buffer and divider pre-charge: the replica runs at 5 uA/um, under their 12.5 uA/um
+* diodes, because the followers' drain-induced lowering of Vt would otherwise keep them on
+XPK2 kick_pin pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XKR2 kick_pin kick_pin pin_replica VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 m=8 mult=8 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XRD2 pin_replica pin_replica VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XKQ VDD kick_pin IB_QBUF VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XKV VDD kick_pin IB_DIV VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* band-1 boost, switched at the drain so the tail line never sees the hop
+XBI boost_i tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m={boost_units} mult={boost_units} ad=1.45 as=1.45 pd=10.6 ps=10.6
+XBQ boost_q tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m={boost_units} mult={boost_units} ad=1.45 as=1.45 pd=10.6 ps=10.6
+* 20 ohm on, 25 mV at 1.2 mA
+XSI TAIL_I CAP_B boost_i VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 m=2 mult=2 ad=1.45 as=2.9 pd=11.6 ps=23.2
+XSQ TAIL_Q CAP_B boost_q VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 m=2 mult=2 ad=1.45 as=2.9 pd=11.6 ps=23.2
 .ends bias_tree

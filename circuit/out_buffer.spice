@@ -4,15 +4,16 @@
 * output, and that counts as a spur.
 .subckt out_buffer TANK_P TANK_N OUT_P OUT_N TAIL_P TAIL_N VDD VSS
 
-* input coupling, 200 fF against about 35 fF of gate
-XCCP TANK_P gate_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
-XCCN TANK_N gate_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
-* gate bias, 20 kOhm puts the coupling corner near 40 MHz
-XRBP gate_p bias VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XRBN gate_n bias VSS sky130_fd_pr__res_high_po w=0.35 l=20
-* bias divider, 1.25 V at about 51 uA
-XRDT VDD bias VSS sky130_fd_pr__res_high_po w=0.35 l=10.3
-XRDB bias VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
+* Input coupling as a compensated divider. The MIM against about 35 fF of gate and the
+* resistors from the tank to the gate and on to VSS share one ratio (0.69), so the gate sits at
+* its bias as soon as the supply ramp ends and never has to discharge through a large resistor.
+* Seen from the tank the network is about 65 kOhm and 24 fF a side.
+XCCP TANK_P gate_p sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 mult=1
+XCCN TANK_N gate_n sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 mult=1
+XRTP TANK_P gate_p VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
+XRTN TANK_N gate_n VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
+XRBP gate_p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=48
+XRBN gate_n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=48
 
 * input pair, 1.75 mA each: 73 uA/um, gm/ID 5.7, fT 51 GHz (tables: nfet L=0.15)
 XMP OUT_N gate_p TAIL_P VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=15.6 ps=23.4
