@@ -59,7 +59,7 @@ COUTN out_n 0 100f
 
 .control
 set num_threads=1
-tran 2p 37.3n 0 2p
+tran 4p 37.3n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata bands.txt v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n) v(vdd) i(vdd) v(iref)

@@ -2,7 +2,7 @@
 .include circuit/mixer_core.spice
 
 * leaves in the top's instance order, so draw k matches the whole circuit's
-XBIAS iref tail_i tail_q tail_op tail_on ib_qbuf ib_div vdd 0 bias_tree
+XBIAS iref cap_b tail_i tail_q tail_op tail_on ib_qbuf ib_div vdd 0 bias_tree
 XCORE lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn tank_p tank_n tail_i tail_q cap_a cap_b 0 mixer_core
 XQBUF loi_p loi_n loq_p loq_n ph3 ph2 ph1 ph0 gn3 gn2 gn1 gn0 lo_ip lo_in lo_qp lo_qn ib_qbuf vdd 0 quad_buffer
 XDIV ck_p ck_n div_cw div_ccw div_dc if_ip if_in if_qp if_qn ib_div vdd 0 divider
@@ -45,9 +45,11 @@ VCKN ck_n_s 0 sin(1.2 -0.3 1.056g 0 0 0)
 RCKP ck_p_s ck_p 50
 RCKN ck_n_s ck_n 50
 
-* reference current into the chip
-VREFSUP refsup 0 1.8
-IREF refsup iref 100u
+* reference current from VDD through a pfet mirror, so the IREF pin sees real compliance.
+* It follows the circuit to keep the circuit's mismatch draws first.
+IREFSET pref 0 pwl(0 0 2n 100u)
+XPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XPOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * mode lines as hop_logic drives them: clockwise (band 3), then counter-clockwise (band 1) at 14 ns
 VCW cw_s 0 pwl(0 0 2n {vdd} 14n {vdd} 14.05n 0)
@@ -75,7 +77,7 @@ VGN0 gn0 0 0
 
 .control
 set num_threads=1
-tran 2p 24n 0 2p
+tran 4p 24n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata divider.txt v(if_ip) v(if_in) v(if_qp) v(if_qn)

@@ -24,9 +24,11 @@ VCKN ck_n_s 0 sin(1.2 -0.3 1.056g 0 0 0)
 RCKP ck_p_s ck_p 50
 RCKN ck_n_s ck_n 50
 
-* reference current into the chip
-VREFSUP refsup 0 1.8
-IREF refsup iref 100u
+* reference current from VDD through a pfet mirror, so the IREF pin sees real compliance.
+* It follows the circuit to keep the circuit's mismatch draws first.
+IREFSET pref 0 pwl(0 0 2n 100u)
+XPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XPOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * band select: reset to band 2, then 2-3-1-2-1-3-2 twice, the second pass shifted by
 * half an IF period so each transition meets two IF phases; the first hop waits for the
@@ -68,7 +70,7 @@ COUTN out_n 0 100f
 
 .control
 set num_threads=1
-tran 2p 110.947n 0 2p
+tran 4p 110.947n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata hop.txt v(out_p) v(out_n) v(hop) v(band1) v(band0) v(xdut.div_cw) v(xdut.div_ccw) v(xdut.div_dc) v(xdut.cap_a) v(xdut.cap_b)
