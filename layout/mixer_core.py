@@ -6,9 +6,9 @@ from pathlib import Path
 import gdstk
 
 # Device sizes (um). Keep them equal to circuit/ssb_mixer.spice and circuit/band_bank.spice.
-RF = dict(w=32, l=0.15, nf=4)
-LO = dict(w=24, l=0.15, nf=4)
-R_RF = dict(w=14, l=1.0)
+RF = dict(w=48, l=0.15, nf=6)
+LO = dict(w=36, l=0.15, nf=6)
+R_RF = dict(w=20, l=1.0)
 R_LO = dict(w=5.73, l=0.55)
 MIM_FIXED = dict(w=10.25, l=10.25)
 MIM_A = dict(w=10.2, l=10.2)
