@@ -10,9 +10,9 @@ RF = dict(w=48, l=0.15, nf=6)
 LO = dict(w=36, l=0.15, nf=6)
 R_RF = dict(w=20, l=1.0)
 R_LO = dict(w=5.73, l=0.55)
-MIM_FIXED = dict(w=10.25, l=10.25)
-MIM_A = dict(w=10.2, l=10.2)
-MIM_B = dict(w=12.5, l=12.5)
+MIM_FIXED = dict(w=6.04, l=6.04)
+MIM_A = dict(w=10.42, l=10.42)
+MIM_B = dict(w=12.71, l=12.71)
 SWITCH_A = dict(w=48, l=0.15, nf=8)
 SWITCH_B = dict(w=72, l=0.15, nf=12)
 PULL_DOWN = dict(w=1, l=0.15, nf=1)
@@ -97,14 +97,38 @@ class Tracks:
 
     def __init__(self):
         self.y, self.x = {}, {}
+        self.shields = []
+        self.members = {}
+        self.floor = {}
 
     def add(self, net, y):
         self.y[net], self.x[net] = y, []
 
+    def group(self, nets, y, pitch=TRACK_PITCH):
+        """A VSS shield, the nets, and a VSS shield, from y up at one pitch; returns the top shield's y.
+
+        The shields give the outer tracks of a group the same neighbours as the inner ones, so
+        matched nets see equal capacitance.
+        """
+        self.shields.append(y)
+        for index, net in enumerate(nets):
+            self.add(net, y + (index + 1) * pitch)
+            self.members[net] = nets
+            self.floor[net] = y
+        top = y + (len(nets) + 1) * pitch
+        self.shields.append(top)
+        return top
+
     def stub(self, net, x, y, layer="met3"):
         track, x = self.y[net], snap(x)
         width = STUB if layer == "met3" else 0.32
-        ends = sorted((y, track))
+        # In a shielded group every stub runs on to the group's far track, so each net gets the
+        # same stub length and the same crossings whatever its place in the group.
+        far = track
+        if net in self.members:
+            ys = [self.y[member] for member in self.members[net]]
+            far = min(ys) if y > track else max(ys)
+        ends = sorted((y, far))
         rect(layer, x - width / 2, ends[0] - 0.2, x + width / 2, ends[1] + 0.2)
         via(x, track, 1 if layer == "met1" else 2, 2 if layer == "met1" else 3)
         self.x[net].append(x)
@@ -274,37 +298,28 @@ def build():
     pitch = max(unit_width(rf_fingers, RF["l"]), unit_width(lo_fingers, LO["l"])) + UNIT_GAP
 
     # vertical plan, bottom up
-    y = 0.0
-    tracks.add("TAIL_I", y)
-    tracks.add("TAIL_Q", y + TRACK_PITCH)
-    rrf_y = y + TRACK_PITCH + 1.2 + R_RF["w"] / 2
+    y = tracks.group(["TAIL_I", "TAIL_Q"], 0.0)
+    rrf_y = y + 1.2 + R_RF["w"] / 2
     y = rrf_y + R_RF["w"] / 2 + 1.2
     sr_nets = [cell_nets[name]["sr"] for name in ["IA", "IB", "IC", "ID", "QA", "QB", "QC", "QD"]]
-    for index, net in enumerate(sr_nets):
-        tracks.add(net, y + index * TRACK_PITCH)
-    y += len(sr_nets) * TRACK_PITCH + 0.6
-    for index, net in enumerate(["IF_IP", "IF_IN", "IF_QP", "IF_QN"]):
-        tracks.add(net, y + index * TRACK_PITCH)
-    rf_y = y + 3 * TRACK_PITCH + 1.3
+    y = tracks.group(sr_nets, y)
+    y = tracks.group(["IF_IP", "IF_IN", "IF_QP", "IF_QN"], y)
+    rf_y = y + 1.3
     rf_tap = rf_y + rf_finger_w + 0.6
     y = rf_tap + 0.44 + 0.8
     lower = ["swb_i", "swd_i", "swb_q", "swd_q"]
     upper = ["swa_i", "swc_i", "swa_q", "swc_q"]
-    for index, net in enumerate(lower):
-        tracks.add(net, y + index * TRACK_PITCH)
-    rlo_y = y + 3 * TRACK_PITCH + 0.4 + R_LO["l"] / 2 + 0.1
+    y = tracks.group(lower, y)
+    rlo_y = y + 0.4 + R_LO["l"] / 2 + 0.1
     y = rlo_y + R_LO["l"] / 2 + 0.5
-    for index, net in enumerate(upper):
-        tracks.add(net, y + index * TRACK_PITCH)
-    y += 3 * TRACK_PITCH + 1.0
-    for index, net in enumerate(["LO_QN", "LO_QP", "LO_IN", "LO_IP"]):
-        tracks.add(net, y + index * TRACK_PITCH)
-    lo_y = y + 3 * TRACK_PITCH + 1.3
+    y = tracks.group(upper, y)
+    y = tracks.group(["LO_QN", "LO_QP", "LO_IN", "LO_IP"], y)
+    lo_y = y + 1.3
     lo_tap = lo_y + lo_finger_w + 0.6
     y = lo_tap + 0.44 + 0.8
-    tracks.add("TANK_N", y)
-    tracks.add("TANK_P", y + TRACK_PITCH + 0.4)
-    cap_y = y + TRACK_PITCH + 0.4 + TRACK / 2 + 2.0
+    tank_pitch = TRACK_PITCH + 0.4
+    y = tracks.group(["TANK_N", "TANK_P"], y, tank_pitch)
+    cap_y = y + TRACK / 2 + 2.0
 
     # mixer rows: LO units at half pitches, RF units at whole pitches, so their stubs interleave
     lo_units = [(index + 0.5) * pitch for index in range(-9, 9)]
@@ -313,7 +328,7 @@ def build():
     rf_names = [None] + order[:8] + [None] + order[8:] + [None]
     row_edges = []
 
-    def mixer_row(centres, names, row_y, tap_y, fingers, finger_w, length, gate_key, kind):
+    def mixer_row(centres, names, row_y, tap_y, fingers, finger_w, length, gate_key, kind, gate_net, source_net):
         span = unit_width(fingers, length)
         first_gate, last_gate = None, None
         for centre, name in zip(centres, names):
@@ -324,6 +339,14 @@ def build():
                 for strip in strips:
                     rect("met1", strip - 0.13, row_y, strip + 0.13, tap_y + 0.2)
                 rect("met1", strips[0] - 0.13, bar[1], strips[-1] + 0.13, row_y + 0.1)
+                # Dummies get VSS stubs where a unit has its gate and source stubs, so the end
+                # units' stubs have a neighbour on both sides like the others.
+                x = snap(centre)
+                gate_floor = min(tracks.y[net] for net in tracks.members[gate_net])
+                rect("met1", x - 0.16, gate_floor - 0.2, x + 0.16, bar[1] + 0.1)
+                floor = tracks.floor[source_net]
+                rect("met3", x - STUB / 2, floor - 0.25, x + STUB / 2, row_y + 0.4)
+                via(x, floor, 2, 3)
             else:
                 netmap = cell_nets[name]
                 source = netmap["sw"] if kind == "lo" else netmap["sr"]
@@ -345,9 +368,9 @@ def build():
         tap_row(left_edge, right_edge, tap_y)
         return first_gate - length / 2, last_gate + length / 2
 
-    gate_left, gate_right = mixer_row(lo_units, lo_names, lo_y, lo_tap, lo_fingers, lo_finger_w, LO["l"], "gate_lo", "lo")
+    gate_left, gate_right = mixer_row(lo_units, lo_names, lo_y, lo_tap, lo_fingers, lo_finger_w, LO["l"], "gate_lo", "lo", "LO_IP", "swb_i")
     rect("lvtn", gate_left - 0.18, lo_y - 0.18, gate_right + 0.18, lo_y + lo_finger_w + 0.18)
-    mixer_row(rf_units, rf_names, rf_y, rf_tap, rf_fingers, rf_finger_w, RF["l"], "gate_rf", "rf")
+    mixer_row(rf_units, rf_names, rf_y, rf_tap, rf_fingers, rf_finger_w, RF["l"], "gate_rf", "rf", "IF_IP", "sra_i")
 
     # R_LO between the switch source tracks, with its heads under them; dummies at both ends
     rlo_names = [None, ("swa_i", "swb_i"), ("swc_q", "swd_q"), ("swa_q", "swb_q"), ("swc_i", "swd_i"), None]
@@ -387,8 +410,9 @@ def build():
         tracks.stub(tail, x_tail, tail_head[1] + 0.3, layer="met1")
 
     # band bank: caps over the tank tracks, mirrored about x = 0
-    fixed = mim(0, cap_y, MIM_FIXED["w"], MIM_FIXED["l"])
-    a_centre = MIM_FIXED["w"] / 2 + CAP_GAP + MIM_A["w"] / 2
+    fixed_centre = CAP_GAP / 2 + MIM_FIXED["w"] / 2
+    fixed = {side: mim(side * fixed_centre, cap_y, MIM_FIXED["w"], MIM_FIXED["l"]) for side in (-1, 1)}
+    a_centre = CAP_GAP / 2 + MIM_FIXED["w"] + CAP_GAP + MIM_A["w"] / 2
     b_centre = a_centre + MIM_A["w"] / 2 + CAP_GAP + MIM_B["w"] / 2
     caps = {
         "a_p": mim(-a_centre, cap_y, MIM_A["w"], MIM_A["l"]),
@@ -409,17 +433,23 @@ def build():
 
     for net, box in caps.items():
         top_plate_drops(box, "TANK_P" if net.endswith("p") else "TANK_N", 3)
-    # fixed cap: top plate to TANK_P on its left, bottom plate to TANK_N on its right
-    left_drops = tank_drops(fixed[0] + 0.6, -0.6, 2, lo_units)
-    right_drops = [-x for x in left_drops]
-    rect("met4", left_drops[0] - 0.3, tank_p - 0.3, left_drops[-1] + 0.3, fixed[1] + 0.5)
-    for x in left_drops:
-        via(x, tank_p, 2, 4)
-        tracks.x["TANK_P"].append(x)
-    for x in right_drops:
-        rect("met3", x - 0.3, tank_n - 0.3, x + 0.3, fixed[1])
-        via(x, tank_n, 2, 3)
-        tracks.x["TANK_N"].append(x)
+    # Fixed cap in two antiparallel halves, so each tank side carries one top and one bottom
+    # plate: a single cap put its bottom plate's 1.7 fF to the substrate on TANK_N alone.
+    box = fixed[-1]
+    middle = (box[0] + box[2]) / 2
+    top_drops = tank_drops(box[0] + 0.6, middle - 0.6, 1, lo_units)
+    bottom_drops = tank_drops(middle + 0.6, box[2] - 0.6, 1, lo_units)
+    for side, top_net, bottom_net in ((-1, "TANK_P", "TANK_N"), (1, "TANK_N", "TANK_P")):
+        for x in top_drops:
+            x = side * -x
+            rect("met4", x - 0.3, tracks.y[top_net] - 0.3, x + 0.3, fixed[side][1] + 0.5)
+            via(x, tracks.y[top_net], 2, 4)
+            tracks.x[top_net].append(x)
+        for x in bottom_drops:
+            x = side * -x
+            rect("met3", x - 0.3, tracks.y[bottom_net] - 0.3, x + 0.3, fixed[side][1])
+            via(x, tracks.y[bottom_net], 2, 3)
+            tracks.x[bottom_net].append(x)
 
     # band switches above the caps, each split in two mirrored units, with their pull-downs
     top_cap = max(box[3] for box in caps.values())
@@ -513,6 +543,13 @@ def build():
         sign = 1 if cx > 0 else -1
         edge = head[2] if sign > 0 else head[0]
         rect("met1", edge - sign * 0.1, cy - 0.3, sign * reach, cy + 0.3)
+
+    # shield tracks, spine to spine
+    for y in sorted(set(tracks.shields)):
+        rect("met2", -reach - SPINE / 2 - 0.2, y - TRACK / 2, reach + SPINE / 2 + 0.2, y + TRACK / 2)
+        for sign in (-1, 1):
+            x = sign * (reach + SPINE / 2)
+            rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     # ports
     for net in ["LO_IP", "LO_IN", "LO_QP", "LO_QN", "IF_IP", "IF_IN", "IF_QP", "IF_QN",
