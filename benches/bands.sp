@@ -1,5 +1,4 @@
 * bands: whole circuit from a supply ramp, bands 1, 2 and 3 in turn
-.include circuit/mixer_core.spice
 .include circuit/cicada_hop.spice
 
 XDUT vdd 0 loi_p loi_n loq_p loq_n ck_p ck_n iref band1 band0 hop rst_n

@@ -1,5 +1,4 @@
 * divider: top-order prefix through the divider, clockwise then counter-clockwise
-.include circuit/mixer_core.spice
 
 * leaves in the top's instance order, so draw k matches the whole circuit's
 XBIAS iref tail_i tail_q tail_op tail_on ib_qbuf ib_div vdd 0 bias_tree
@@ -8,7 +7,7 @@ XQBUF loi_p loi_n loq_p loq_n ph3 ph2 ph1 ph0 gn3 gn2 gn1 gn0 lo_ip lo_in lo_qp 
 XDIV ck_p ck_n div_cw div_ccw div_dc if_ip if_in if_qp if_qn ib_div vdd 0 divider
 XLOAD tank_p tank_n vdd 0 load_inductor
 
-* wire estimates as in the top
+* wire estimates outside the core, as in the top
 CW_LOIP lo_ip 0 20f
 CW_LOIN lo_in 0 20f
 CW_LOQP lo_qp 0 20f
@@ -17,8 +16,6 @@ CW_IFIP if_ip 0 15f
 CW_IFIN if_in 0 15f
 CW_IFQP if_qp 0 15f
 CW_IFQN if_qn 0 15f
-CW_TANKP tank_p 0 30f
-CW_TANKN tank_n 0 30f
 
 * out_buffer input in place of the stage itself
 COBP tank_p 0 35f

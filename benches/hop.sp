@@ -1,5 +1,4 @@
 * hop: whole circuit, twelve hops 8 ns apart
-.include circuit/mixer_core.spice
 .include circuit/cicada_hop.spice
 
 XDUT vdd 0 loi_p loi_n loq_p loq_n ck_p ck_n iref band1 band0 hop rst_n

@@ -13,7 +13,8 @@ XLOAD TANK_P TANK_N VDD VSS load_inductor
 XOUT TANK_P TANK_N OUT_P OUT_N TAIL_OP TAIL_ON VDD VSS out_buffer
 XLOGIC BAND1 BAND0 HOP RST_N DIV_CW DIV_CCW DIV_DC CAP_A CAP_B VDD VSS hop_logic
 
-* wire estimates, 0.2 fF/um of metal 2-3 over the planned routes
+* wire estimates, 0.2 fF/um of metal 2-3 over the planned routes outside mixer_core. The tank,
+* tail and band lines get theirs from the core's extraction.
 CW_LOIP LO_IP VSS 20f
 CW_LOIN LO_IN VSS 20f
 CW_LOQP LO_QP VSS 20f
@@ -22,13 +23,7 @@ CW_IFIP IF_IP VSS 15f
 CW_IFIN IF_IN VSS 15f
 CW_IFQP IF_QP VSS 15f
 CW_IFQN IF_QN VSS 15f
-CW_TANKP TANK_P VSS 30f
-CW_TANKN TANK_N VSS 30f
-CW_CAPA CAP_A VSS 10f
-CW_CAPB CAP_B VSS 10f
 CW_DIVCW DIV_CW VSS 10f
 CW_DIVCCW DIV_CCW VSS 10f
 CW_DIVDC DIV_DC VSS 10f
-CW_TAILI TAIL_I VSS 10f
-CW_TAILQ TAIL_Q VSS 10f
 .ends cicada_hop

@@ -433,8 +433,8 @@ def build():
 
     for net, box in caps.items():
         top_plate_drops(box, "TANK_P" if net.endswith("p") else "TANK_N", 3)
-    # Fixed cap in two antiparallel halves, so each tank side carries one top and one bottom
-    # plate: a single cap put its bottom plate's 1.7 fF to the substrate on TANK_N alone.
+    # The fixed cap is two antiparallel halves, so each tank side carries one top and one bottom
+    # plate. A single cap put all of its bottom plate's 1.7 fF to the substrate on TANK_N.
     box = fixed[-1]
     middle = (box[0] + box[2]) / 2
     top_drops = tank_drops(box[0] + 0.6, middle - 0.6, 1, lo_units)
