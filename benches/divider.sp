@@ -1,7 +1,7 @@
 * divider: top-order prefix through the divider, clockwise then counter-clockwise
 
 * leaves in the top's instance order, so draw k matches the whole circuit's
-XBIAS iref cap_b tail_i tail_q tail_op tail_on ib_qbuf ib_div vdd 0 bias_tree
+XBIAS iref tail_i tail_q tail_op tail_on ib_qbuf ib_div vdd 0 bias_tree
 XCORE lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn tank_p tank_n tail_i tail_q cap_a cap_b 0 mixer_core
 XQBUF loi_p loi_n loq_p loq_n ph3 ph2 ph1 ph0 gn3 gn2 gn1 gn0 lo_ip lo_in lo_qp lo_qn ib_qbuf vdd 0 quad_buffer
 XDIV ck_p ck_n div_cw div_ccw div_dc if_ip if_in if_qp if_qn ib_div vdd 0 divider

@@ -4,14 +4,14 @@
 * A 1 mA local diode gives it a 0.6 ns time constant, and native followers pre-charge it and
 * the quad_buffer and divider bias pins from replica levels, so nothing waits on 100 uA charging
 * a large gate. The followers have no loop around them and shut off near the final levels.
-.subckt bias_tree IREF CAP_B TAIL_I TAIL_Q TAIL_OP TAIL_ON IB_QBUF IB_DIV VDD VSS
+.subckt bias_tree IREF TAIL_I TAIL_Q TAIL_OP TAIL_ON IB_QBUF IB_DIV VDD VSS
 
 * reference diode alone on the pin: 25 uA a unit, L 0.25 keeps the line small
 XREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 m=4 mult=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* Mixer tails, 2.6 mA = 104 units each in bands 2 and 3, and 3.5 mA with the band-1 boost
-* below. The coil's Rp rises with frequency squared, so equal tails left band 1 3.2 to 3.7 dB
-* under band 3. 5 uA/um, Vov 0.12 V, gm/gds 120 (tables: nfet L=0.5).
+* Mixer tails, 2.6 mA = 104 units each: 5 uA/um, Vov 0.12 V, gm/gds 120 (tables: nfet L=0.5).
+* The degenerated LO pairs commutate more fully at this current, so the tank swing is 0.4 dB
+* above what 3.5 mA gave, and the RF halves keep their headroom (bands and headroom benches).
 XTI TAIL_I tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=104 mult=104 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XTQ TAIL_Q tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=104 mult=104 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
@@ -54,10 +54,4 @@ XRD2 pin_replica pin_replica VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 a
 XKQ VDD kick_pin IB_QBUF VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XKV VDD kick_pin IB_DIV VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* band-1 boost, 36 units a tail, switched at the drain so the tail line never sees the hop
-XBI boost_i tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=36 mult=36 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XBQ boost_q tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=36 mult=36 ad=1.45 as=1.45 pd=10.6 ps=10.6
-* 20 ohm on, 25 mV at 1.2 mA
-XSI TAIL_I CAP_B boost_i VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 m=2 mult=2 ad=1.45 as=2.9 pd=11.6 ps=23.2
-XSQ TAIL_Q CAP_B boost_q VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 m=2 mult=2 ad=1.45 as=2.9 pd=11.6 ps=23.2
 .ends bias_tree

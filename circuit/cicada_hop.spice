@@ -5,7 +5,7 @@
 .subckt cicada_hop VDD VSS LOI_P LOI_N LOQ_P LOQ_N CK_P CK_N IREF BAND1 BAND0 HOP RST_N
 + PH3 PH2 PH1 PH0 GN3 GN2 GN1 GN0 OUT_P OUT_N
 
-XBIAS IREF CAP_B TAIL_I TAIL_Q TAIL_OP TAIL_ON IB_QBUF IB_DIV VDD VSS bias_tree
+XBIAS IREF TAIL_I TAIL_Q TAIL_OP TAIL_ON IB_QBUF IB_DIV VDD VSS bias_tree
 XCORE LO_IP LO_IN LO_QP LO_QN IF_IP IF_IN IF_QP IF_QN TANK_P TANK_N TAIL_I TAIL_Q CAP_A CAP_B VSS mixer_core
 XQBUF LOI_P LOI_N LOQ_P LOQ_N PH3 PH2 PH1 PH0 GN3 GN2 GN1 GN0 LO_IP LO_IN LO_QP LO_QN IB_QBUF VDD VSS quad_buffer
 XDIV CK_P CK_N DIV_CW DIV_CCW DIV_DC IF_IP IF_IN IF_QP IF_QN IB_DIV VDD VSS divider
