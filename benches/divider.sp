@@ -5,7 +5,7 @@
 XBIAS iref tail_i tail_q tail_op tail_on ib_qbuf ib_div vdd 0 bias_tree
 XCORE lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn tank_p tank_n tail_i tail_q cap_a cap_b 0 mixer_core
 XQBUF loi_p loi_n loq_p loq_n ph3 ph2 ph1 ph0 gn3 gn2 gn1 gn0 lo_ip lo_in lo_qp lo_qn ib_qbuf vdd 0 quad_buffer
-XDIV ck_p ck_n div_cw div_ccw div_dc if_ip if_in if_qp if_qn ib_div vdd 0 divider
+XDIV ck_p ck_n div_cw div_ccw div_dc if_ip if_in if_qp if_qn ib_div vdd_div 0 divider
 XLOAD tank_p tank_n vdd 0 load_inductor
 
 * wire estimates as in the top
@@ -26,8 +26,12 @@ COBN tank_n 0 35f
 ROUTP tail_op 0 1k
 ROUTN tail_on 0 1k
 
-* supply ramp
-VDD vdd 0 pwl(0 0 2n {vdd})
+* supply at its final value, so the transient starts from a settled bias point
+VDD vdd 0 {vdd}
+VDIV vdd vdd_div 0
+
+* latch start-up off the metastable point
+.nodeset v(xdiv.master_p)=1.8 v(xdiv.master_n)=1.3
 
 * LO, 3960 MHz quadrature (Q lags I), 50 ohm sources
 VLOIP loi_p_s 0 sin(1.2 0.25 3.96g 0 0 90)
@@ -50,11 +54,11 @@ VREFSUP refsup 0 1.8
 IREF refsup iref 100u
 
 * mode lines as hop_logic drives them: clockwise (band 3), then counter-clockwise (band 1) at 14 ns
-VCW cw_s 0 pwl(0 0 2n {vdd} 14n {vdd} 14.05n 0)
-VCCW ccw_s 0 pwl(0 0 14n 0 14.05n {vdd})
+VCW cw_s 0 pwl(0 {vdd} 18n {vdd} 18.05n 0)
+VCCW ccw_s 0 pwl(0 0 18n 0 18.05n {vdd})
 VDC dc_s 0 0
-VCA ca_s 0 pwl(0 0 14n 0 14.05n {vdd})
-VCB cb_s 0 pwl(0 0 14n 0 14.05n {vdd})
+VCA ca_s 0 pwl(0 0 18n 0 18.05n {vdd})
+VCB cb_s 0 pwl(0 0 18n 0 18.05n {vdd})
 RCW cw_s div_cw 200
 RCCW ccw_s div_ccw 200
 RDC dc_s div_dc 200
@@ -71,13 +75,13 @@ VGN2 gn2 0 0
 VGN1 gn1 0 0
 VGN0 gn0 0 0
 
-.save v(if_ip) v(if_in) v(if_qp) v(if_qn)
+.save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(div_ccw) i(vdiv)
 
 .control
 set num_threads=1
-tran 2p 24n 0 2p
+tran 2p 28n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata divider.txt v(if_ip) v(if_in) v(if_qp) v(if_qn)
+wrdata divider.txt v(if_ip) v(if_in) v(if_qp) v(if_qn) v(div_ccw) i(vdiv)
 .endc
 .end
