@@ -53,7 +53,7 @@ RCKN ck_n_s ck_n 50
 VREFSUP refsup 0 1.8
 IREF refsup iref 100u
 
-* mode lines as hop_logic drives them: clockwise (band 3), then counter-clockwise (band 1) at 14 ns
+* mode lines as hop_logic drives them: clockwise (band 3), then counter-clockwise (band 1) at 18 ns
 VCW cw_s 0 pwl(0 {vdd} 18n {vdd} 18.05n 0)
 VCCW ccw_s 0 pwl(0 0 18n 0 18.05n {vdd})
 VDC dc_s 0 0
