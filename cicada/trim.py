@@ -1,7 +1,10 @@
-"""The trim bench: the whole circuit on one mismatch draw, bands 1, 2 and 3, at a trim code.
+"""The trim bench: the whole circuit on one mismatch draw at a trim code, hopping through every band.
 
-For now the code is the untrimmed (8, 8); the model's one-code search is not built yet, so this
-bench prints no image_dbc or agreement_db.
+Each draw hops from band 2 through the other two bands and back, in one of two orders, with
+HOP placed at one of five offsets across the IF period. Over the 20 draws every one of the six
+transitions meets every offset twice, so the same runs that give the spurs also give the hop
+settling under mismatch. For now the code is the untrimmed (8, 8): the model's one-code search
+is not built yet, so this bench prints no image_dbc or agreement_db.
 """
 
 import os
@@ -9,12 +12,42 @@ import re
 import subprocess
 import sys
 
-from cicada.bands import SIGNALS, band_figures
+import numpy as np
+
+from cicada.bands import HOLD_END_S, SIGNALS
+from cicada.measure import WINDOW_S, carrier_report, settling
+from cicada.schedule import hop_offsets, segments, sources
 from cicada.waves import MeasurementError, read_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "bands.sp")
 UNTRIMMED = (8, 8)
+
+CARRIER_HZ = {1: 3.432e9, 2: 3.960e9, 3: 4.488e9}
+IMAGE_HZ = {1: 4.488e9, 2: None, 3: 3.432e9}
+
+# Odd draws hop 2-3-1-2, even draws 2-1-3-2: together they hold all six transitions
+ORDERS = ((1, 3, 2), (3, 1, 2))
+OFFSETS = 5
+SEGMENT_S = 8.5e-9
+WINDOW_DELAY_S = 4.5e-9
+TAIL_S = 0.1e-9
+
+
+def plan(seed):
+    """(band order, HOP offset in s) for a draw; seeds start at 1."""
+    if seed < 1:
+        raise MeasurementError(f"seed {seed} is not a draw number")
+    order = ORDERS[seed % 2]
+    offset = hop_offsets(OFFSETS)[((seed - 1) // 2) % OFFSETS]
+    return order, offset
+
+
+def schedule_for(seed):
+    order, offset = plan(seed)
+    first = segments(order, HOLD_END_S, SEGMENT_S, offset, 1.0)
+    stop = first[-1].hop_s + WINDOW_DELAY_S + WINDOW_S + TAIL_S
+    return segments(order, HOLD_END_S, SEGMENT_S, offset, stop), stop
 
 
 def trim_pins(text, phase_code, gain_code):
@@ -29,11 +62,25 @@ def trim_pins(text, phase_code, gain_code):
     return text
 
 
-def run_deck(folder, phase_code, gain_code):
-    """Write and run the whole-circuit deck at one code; returns (t, waves) of bands.txt."""
+def band_select(text, schedule, stop_s):
+    """The deck with its BAND and HOP sources and its run length taken from schedule."""
+    for line in sources(schedule):
+        name = line.split()[0]
+        text, count = re.subn(rf"^{name} .*$", line, text, flags=re.MULTILINE)
+        if count != 1:
+            raise MeasurementError(f"the bands deck has no single {name} source")
+    text, count = re.subn(r"^tran (\S+) \S+ 0 (\S+)$", rf"tran \g<1> {stop_s * 1e9:.4f}n 0 \g<2>", text,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise MeasurementError("the bands deck has no single tran line")
+    return text
+
+
+def run_deck(folder, phase_code, gain_code, schedule, stop_s):
+    """Write and run the whole-circuit deck; returns (t, waves) of bands.txt."""
     with open(DECK) as handle:
         text = handle.read()
-    text = trim_pins(text, phase_code, gain_code)
+    text = band_select(trim_pins(text, phase_code, gain_code), schedule, stop_s)
     text = re.sub(r"^\.include circuit/", f".include {ROOT}/circuit/", text, flags=re.MULTILINE)
     title, body = text.split("\n", 1)
     deck = os.path.join(folder, "trim.sp")
@@ -55,30 +102,64 @@ def run_deck(folder, phase_code, gain_code):
     return read_wrdata(os.path.join(folder, "bands.txt"), SIGNALS)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
-        print("trim: run by signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST",
-              file=sys.stderr)
-        return 2
-    try:
-        t, waves = run_deck(folder, *UNTRIMMED)
-        figures = band_figures(t, waves)
-    except MeasurementError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
+def figures(t, waves, schedule):
+    """Spectral figures of each band's window and the settling of each hop."""
+    vdiff = waves["v(out_p)"] - waves["v(out_n)"]
+    results = []
+    previous = 2
+    for segment in schedule:
+        carrier, image = CARRIER_HZ[segment.band], IMAGE_HZ[segment.band]
+        t0 = segment.hop_s + WINDOW_DELAY_S
+        results.append({
+            "band": segment.band,
+            "from": previous,
+            "out": carrier_report(t, waves["v(out_p)"], waves["v(out_n)"], t0, carrier, image),
+            "tank": carrier_report(t, waves["v(xdut.tank_p)"], waves["v(xdut.tank_n)"], t0, carrier, image),
+            "settling": settling(t, vdiff, segment.hop_s, segment.end_s, carrier),
+        })
+        previous = segment.band
+    if sorted(entry["band"] for entry in results) != [1, 2, 3]:
+        raise MeasurementError("a draw must visit bands 1, 2 and 3")
+    return results
 
-    sidebands = [entry for entry in figures if entry["out"].image_dbc is not None]
-    print(f"spur_dbc = {max(entry['out'].spur_dbc for entry in figures):.2f}")
+
+def print_figures(results, seed):
+    order, offset = plan(seed)
+    sidebands = [entry for entry in results if entry["out"].image_dbc is not None]
+    print(f"spur_dbc = {max(entry['out'].spur_dbc for entry in results):.2f}")
     print(f"lo_feedthrough_dbc = {max(entry['out'].lo_feedthrough_dbc for entry in sidebands):.2f}")
     print(f"image_untrimmed_out_dbc = {max(entry['out'].image_dbc for entry in sidebands):.2f}")
     print(f"image_untrimmed_tank_dbc = {max(entry['tank'].image_dbc for entry in sidebands):.2f}")
-    for entry in figures:
+    for entry in results:
         band = entry["band"]
         print(f"spur_band{band}_dbc = {entry['out'].spur_dbc:.2f}")
         print(f"spur_band{band}_mhz = {entry['out'].spur_hz / 1e6:.0f}")
         if entry["out"].image_dbc is not None:
             print(f"image_untrimmed_band{band}_dbc = {entry['out'].image_dbc:.2f}")
+        label = f"hop_{entry['from']}to{band}"
+        print(f"{label}_ns = {entry['settling'].time_s * 1e9:.3f}")
+        print(f"{label}_settled = {int(entry['settling'].settled)}")
+    print(f"hop_order = {order[0]}{order[1]}{order[2]}")
+    print(f"hop_offset_ps = {offset * 1e12:.0f}")
+    print(f"settle_ns = {max(entry['settling'].time_s for entry in results) * 1e9:.3f}")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED")
+    if not folder or any(name not in os.environ for name in needed):
+        print("trim: run by signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and "
+              "SIGNOFF_SEED", file=sys.stderr)
+        return 2
+    try:
+        seed = int(os.environ["SIGNOFF_SEED"])
+        schedule, stop = schedule_for(seed)
+        t, waves = run_deck(folder, *UNTRIMMED, schedule, stop)
+        results = figures(t, waves, schedule)
+    except (MeasurementError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print_figures(results, seed)
     return 0
 
 

@@ -44,3 +44,33 @@ def test_trim_pins_set_each_bit(phase, gain):
 def test_trim_pins_refuse_a_deck_without_the_sources():
     with pytest.raises(MeasurementError):
         trim_pins("VPH3 ph3 0 0\n", 8, 8)
+
+
+def test_twenty_draws_meet_every_transition_at_every_offset():
+    from cicada.trim import plan
+    seen = {}
+    for seed in range(1, 21):
+        order, offset = plan(seed)
+        bands = (2,) + order
+        for before, after in zip(bands, bands[1:]):
+            seen.setdefault((before, after), set()).add(round(offset * 1e12))
+    assert len(seen) == 6
+    assert all(len(offsets) == 5 for offsets in seen.values())
+
+
+def test_draw_zero_is_refused():
+    from cicada.trim import plan
+    with pytest.raises(MeasurementError):
+        plan(0)
+
+
+def test_band_select_rewrites_sources_and_run_length():
+    from cicada.trim import band_select, schedule_for
+    deck = "VB1 band1_s 0 0\nVB0 band0_s 0 0\nVHOP hop_s 0 pulse(0 1 12n 50p 50p 2n 8.5n)\ntran 4p 37.3n 0 4p\n"
+    schedule, stop = schedule_for(3)
+    text = band_select(deck, schedule, stop)
+    assert "pulse" not in text
+    assert text.count("pwl(") == 3
+    assert f"tran 4p {stop * 1e9:.4f}n 0 4p" in text
+    with pytest.raises(MeasurementError):
+        band_select(deck.replace("VB0 band0_s 0 0\n", ""), schedule, stop)
