@@ -1,4 +1,4 @@
-* hop: whole circuit, twelve hops 8 ns apart
+* hop: whole circuit, six hops 8.5 ns apart
 .include circuit/cicada_hop.spice
 
 XDUT vdd 0 loi_p loi_n loq_p loq_n ck_p ck_n iref band1 band0 hop rst_n
@@ -29,23 +29,18 @@ IREFSET pref 0 pwl(0 0 2n 100u)
 XPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XPOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* band select: reset to band 2, then 2-3-1-2-1-3-2 twice, the second pass shifted by
-* half an IF period so each transition meets two IF phases; the first hop waits for the
-* divider's start-up
+* band select: band 2 from reset, then 2-3-1-2-1-3-2 with every HOP edge 20 ps after a clock
+* edge; the trim bench takes every transition at five offsets on the mismatch draws. The BAND
+* and HOP lines are written by `python3 -m cicada.schedule 3,1,2,1,3,2 12 8 0 1`.
 VRST rst_s 0 pwl(0 0 3n 0 3.05n {vdd})
-VB1 band1_s 0 pwl(0 {vdd} 21.000n {vdd} 21.050n 0 29.000n 0 29.050n {vdd} 37.000n {vdd} 37.050n 0 
-+ 45.000n 0 45.050n {vdd} 69.947n {vdd} 69.997n 0 77.947n 0 77.997n {vdd} 85.947n {vdd} 85.997n 0 
-+ 93.947n 0 93.997n {vdd})
-VB0 band0_s 0 pwl(0 0 13.000n 0 13.050n {vdd} 29.000n {vdd} 29.050n 0 37.000n 0 37.050n {vdd} 
-+ 53.000n {vdd} 53.050n 0 61.947n 0 61.997n {vdd} 77.947n {vdd} 77.997n 0 85.947n 0 85.997n {vdd} 
-+ 101.947n {vdd} 101.997n 0)
-VHOP hop_s 0 pwl(0 0 14.000n 0 14.050n {vdd} 16.000n {vdd} 16.050n 0 22.000n 0 22.050n {vdd} 
-+ 24.000n {vdd} 24.050n 0 30.000n 0 30.050n {vdd} 32.000n {vdd} 32.050n 0 38.000n 0 38.050n {vdd} 
-+ 40.000n {vdd} 40.050n 0 46.000n 0 46.050n {vdd} 48.000n {vdd} 48.050n 0 54.000n 0 54.050n {vdd} 
-+ 56.000n {vdd} 56.050n 0 62.947n 0 62.997n {vdd} 64.947n {vdd} 64.997n 0 70.947n 0 70.997n {vdd} 
-+ 72.947n {vdd} 72.997n 0 78.947n 0 78.997n {vdd} 80.947n {vdd} 80.997n 0 86.947n 0 86.997n {vdd} 
-+ 88.947n {vdd} 88.997n 0 94.947n 0 94.997n {vdd} 96.947n {vdd} 96.997n 0 102.947n 0 102.997n {vdd} 
-+ 104.947n {vdd} 104.997n 0)
+VB1 band1_s 0 pwl(0.00000n {vdd} 19.82833n {vdd} 19.87833n 0 28.35106n 0 28.40106n {vdd} 36.87379n
++ {vdd} 36.92379n 0 45.39652n 0 45.44652n {vdd})
+VB0 band0_s 0 pwl(0.00000n 0 11.30561n 0 11.35561n {vdd} 28.35106n {vdd} 28.40106n 0 36.87379n 0
++ 36.92379n {vdd} 53.91924n {vdd} 53.96924n 0)
+VHOP hop_s 0 pwl(0.00000n 0 12.30561n 0 12.35561n {vdd} 14.35561n {vdd} 14.40561n 0 20.82833n 0
++ 20.87833n {vdd} 22.87833n {vdd} 22.92833n 0 29.35106n 0 29.40106n {vdd} 31.40106n {vdd} 31.45106n
++ 0 37.87379n 0 37.92379n {vdd} 39.92379n {vdd} 39.97379n 0 46.39652n 0 46.44652n {vdd} 48.44652n
++ {vdd} 48.49652n 0 54.91924n 0 54.96924n {vdd} 56.96924n {vdd} 57.01924n 0)
 RRST rst_s rst_n 100
 RB1 band1_s band1 100
 RB0 band0_s band0 100
@@ -69,7 +64,7 @@ COUTN out_n 0 100f
 
 .control
 set num_threads=1
-tran 4p 110.947n 0 4p
+tran 4p 63.467n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata hop.txt v(out_p) v(out_n) v(hop) v(band1) v(band0) v(xdut.div_cw) v(xdut.div_ccw) v(xdut.div_dc) v(xdut.cap_a) v(xdut.cap_b)

@@ -1,6 +1,7 @@
 """Band-select schedules for the whole-circuit decks: BAND and HOP sources and their segments."""
 
 import math
+import sys
 from dataclasses import dataclass
 
 from cicada.waves import MeasurementError
@@ -91,3 +92,37 @@ def sources(schedule, high="{vdd}"):
         f"VB0 band0_s 0 {_pwl(bit_points[1])}",
         f"VHOP hop_s 0 {_pwl(hop_points)}",
     ]
+
+
+def deck_lines(bands, first_hop_s, segment_s, offset_s, width=100):
+    """BAND and HOP source lines for a deck, wrapped with continuation lines, and the run length."""
+    probe = segments(bands, first_hop_s, segment_s, offset_s, 1.0)
+    stop = probe[-1].hop_s + (probe[-1].hop_s - probe[-2].hop_s if len(probe) > 1 else segment_s)
+    lines = []
+    for line in sources(segments(bands, first_hop_s, segment_s, offset_s, stop)):
+        words = line.split(" ")
+        current = words[0]
+        for word in words[1:]:
+            if len(current) + 1 + len(word) > width:
+                lines.append(current)
+                current = "+"
+            current += " " + word
+        lines.append(current)
+    return lines, stop
+
+
+def main(argv):
+    """python3 -m cicada.schedule BANDS FIRST_NS SEGMENT_NS OFFSET_INDEX OFFSETS, e.g. 3,1,2 12 8 0 1"""
+    if len(argv) != 5:
+        print(main.__doc__, file=sys.stderr)
+        return 2
+    bands = [int(band) for band in argv[0].split(",")]
+    offset = hop_offsets(int(argv[4]))[int(argv[3])]
+    lines, stop = deck_lines(bands, float(argv[1]) * 1e-9, float(argv[2]) * 1e-9, offset)
+    print("\n".join(lines))
+    print(f"* run length {stop * 1e9:.3f} ns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

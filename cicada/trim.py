@@ -47,7 +47,8 @@ def schedule_for(seed):
     order, offset = plan(seed)
     first = segments(order, HOLD_END_S, SEGMENT_S, offset, 1.0)
     stop = first[-1].hop_s + WINDOW_DELAY_S + WINDOW_S + TAIL_S
-    return segments(order, HOLD_END_S, SEGMENT_S, offset, stop), stop
+    # The run goes a little past the last segment, so rounding of the stop time never cuts it
+    return segments(order, HOLD_END_S, SEGMENT_S, offset, stop), stop + TAIL_S
 
 
 def trim_pins(text, phase_code, gain_code):
@@ -152,7 +153,8 @@ def main():
               "SIGNOFF_SEED", file=sys.stderr)
         return 2
     try:
-        seed = int(os.environ["SIGNOFF_SEED"])
+        # A nominal run has no draw number and takes the first draw's schedule
+        seed = int(os.environ["SIGNOFF_SEED"] or 1)
         schedule, stop = schedule_for(seed)
         t, waves = run_deck(folder, *UNTRIMMED, schedule, stop)
         results = figures(t, waves, schedule)

@@ -66,3 +66,15 @@ def test_bad_schedules_are_refused():
         segments([1], 16e-9, 2e-9, 0.0, 60e-9)
     with pytest.raises(MeasurementError):
         hop_offsets(0)
+
+
+def test_deck_lines_wrap_and_cover_the_last_segment():
+    from cicada.schedule import deck_lines
+    lines, stop = deck_lines([3, 1, 2], 12e-9, 8e-9, 0.0, width=60)
+    assert all(len(line) <= 60 or " " not in line.strip() for line in lines)
+    assert [line.split()[0] for line in lines if not line.startswith("+")] == ["VB1", "VB0", "VHOP"]
+    joined = " ".join(line.lstrip("+ ") if line.startswith("+") else "\n" + line for line in lines)
+    hop_line = [line for line in joined.splitlines() if line.startswith("VHOP")][0]
+    rises = segments([3, 1, 2], 12e-9, 8e-9, 0.0, stop)
+    assert pwl_level(hop_line, rises[-1].hop_s + 1e-9) == 1.8
+    assert stop > rises[-1].hop_s + 8e-9
