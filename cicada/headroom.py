@@ -195,7 +195,8 @@ def figures(t, waves, rf, switches):
         at_peak = []
         lowest = []
         for path, model, gate in devices:
-            margin = waves[vector(path, model, "vds")] - waves[vector(path, model, "vdsat")]
+            # An extracted device may name its drain and source either way round
+            margin = np.abs(waves[vector(path, model, "vds")]) - waves[vector(path, model, "vdsat")]
             high, low = pairs[gate]
             difference = waves[f"v({high})"] - waves[f"v({low})"]
             for _, t0 in WINDOWS:
@@ -215,6 +216,7 @@ def figures(t, waves, rf, switches):
             inside |= (t >= t0) & (t <= t0 + WINDOW_S)
         results[f"{name}_lowest_v"] = float(waves[f"v({name})"][inside].min())
     results["margin_v"] = min(results["rf_margin_v"], results["lo_margin_v"])
+    results["lowest_v"] = min(results["rf_margin_lowest_v"], results["lo_margin_lowest_v"])
     return results
 
 
