@@ -34,6 +34,8 @@ crossed: layout
 	    signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 \
 	      > build/crossed/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: failed" >> build/crossed/failed.log; \
 	  done; \
+	  signoff sim corners/crossed_core.toml core --corner $$corner \
+	    > build/crossed/core.$$corner.log 2>&1 || echo "core $$corner: failed" >> build/crossed/failed.log; \
 	done
 	cat build/crossed/*.log
 
