@@ -8,25 +8,27 @@ XOUT tank_p tank_n out_p out_n tail_op tail_on vdd 0 out_buffer
 
 VDD vdd 0 {vdd}
 
-* LO, 3960 MHz, Q lags I, at the quadrature buffer's levels, 50 ohm sources
-VLOIP lo_ip_s 0 sin(1.47 0.24 3.96g 0 0 90)
-VLOIN lo_in_s 0 sin(1.47 -0.24 3.96g 0 0 90)
-VLOQP lo_qp_s 0 sin(1.47 0.24 3.96g 0 0 0)
-VLOQN lo_qn_s 0 sin(1.47 -0.24 3.96g 0 0 0)
-RLOIP lo_ip_s lo_ip 50
-RLOIN lo_in_s lo_in 50
-RLOQP lo_qp_s lo_qp 50
-RLOQN lo_qn_s lo_qn 50
+* LO, 3960 MHz, Q lags I, through quad_buffer's 390 ohm loads. The sources' swing is set
+* for 0.24 V at the pins, so the I and Q gate wiring is seen through the real impedance.
+VLOIP lo_ip_s 0 sin(1.47 0.30 3.96g 0 0 90)
+VLOIN lo_in_s 0 sin(1.47 -0.30 3.96g 0 0 90)
+VLOQP lo_qp_s 0 sin(1.47 0.30 3.96g 0 0 0)
+VLOQN lo_qn_s 0 sin(1.47 -0.30 3.96g 0 0 0)
+RLOIP lo_ip_s lo_ip 390
+RLOIN lo_in_s lo_in 390
+RLOQP lo_qp_s lo_qp 390
+RLOQN lo_qn_s lo_qn 390
 
-* IF, 528 MHz counter-clockwise (Q lags I), at the divider's levels, 50 ohm sources
-VIFIP if_ip_s 0 sin(1.31 0.19 528meg 0 0 90)
-VIFIN if_in_s 0 sin(1.31 -0.19 528meg 0 0 90)
-VIFQP if_qp_s 0 sin(1.31 0.19 528meg 0 0 0)
-VIFQN if_qn_s 0 sin(1.31 -0.19 528meg 0 0 0)
-RIFIP if_ip_s if_ip 50
-RIFIN if_in_s if_in 50
-RIFQP if_qp_s if_qp 50
-RIFQN if_qn_s if_qn 50
+* IF, 528 MHz counter-clockwise (Q lags I), through the divider's 2 kohm selector loads,
+* with the sources' swing set for 0.19 V at the pins
+VIFIP if_ip_s 0 sin(1.31 0.26 528meg 0 0 90)
+VIFIN if_in_s 0 sin(1.31 -0.26 528meg 0 0 90)
+VIFQP if_qp_s 0 sin(1.31 0.26 528meg 0 0 0)
+VIFQN if_qn_s 0 sin(1.31 -0.26 528meg 0 0 0)
+RIFIP if_ip_s if_ip 2k
+RIFIN if_in_s if_in 2k
+RIFQP if_qp_s if_qp 2k
+RIFQN if_qn_s if_qn 2k
 
 * tails as the bias tree sets them
 ITAILI tail_i 0 3.5m

@@ -10,12 +10,14 @@ RF = dict(w=48, l=0.15, nf=6)
 LO = dict(w=36, l=0.15, nf=6)
 R_RF = dict(w=20, l=1.0)
 R_LO = dict(w=5.73, l=0.55)
-MIM_FIXED = dict(w=6.04, l=6.04)
-MIM_A = dict(w=10.42, l=10.42)
-MIM_B = dict(w=12.71, l=12.71)
+MIM_FIXED = dict(w=5.98, l=5.98)
+MIM_A = dict(w=9.94, l=9.94)
+MIM_B = dict(w=12.62, l=12.62)
 SWITCH_A = dict(w=48, l=0.15, nf=8)
 SWITCH_B = dict(w=72, l=0.15, nf=12)
 PULL_DOWN = dict(w=1, l=0.15, nf=1)
+LOAD_R = dict(w=2, l=1.4)
+LOAD_P = dict(w=10, l=0.15, nf=2)
 UNITS = 2
 
 # Placement
@@ -28,7 +30,7 @@ CAP_GAP = 2.4
 SPINE = 1.0
 
 LAYERS = dict(
-    diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), polyres=(66, 13), li=(67, 20), mcon=(67, 44),
+    nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), polyres=(66, 13), li=(67, 20), mcon=(67, 44),
     met1=(68, 20), via1=(68, 44), met2=(69, 20), via2=(69, 44), met3=(70, 20), via3=(70, 44), met4=(71, 20),
     capm=(89, 44), rpm=(86, 20), nsdm=(93, 44), psdm=(94, 20), npc=(95, 20), lvtn=(125, 44),
 )
@@ -100,23 +102,28 @@ class Tracks:
         self.shields = []
         self.members = {}
         self.floor = {}
+        self.splits = []
 
     def add(self, net, y):
         self.y[net], self.x[net] = y, []
 
-    def group(self, nets, y, pitch=TRACK_PITCH):
+    def group(self, nets, y, pitch=TRACK_PITCH, mirror=None):
         """A VSS shield, the nets, and a VSS shield, from y up at one pitch; returns the top shield's y.
 
         The shields give the outer tracks of a group the same neighbours as the inner ones, so
-        matched nets see equal capacitance.
+        matched nets see equal capacitance. Nets in mirror take the same heights on the right
+        half of the core, while nets lie on the left half.
         """
         self.shields.append(y)
-        for index, net in enumerate(nets):
-            self.add(net, y + (index + 1) * pitch)
-            self.members[net] = nets
-            self.floor[net] = y
+        for half in (nets, mirror or []):
+            for index, net in enumerate(half):
+                self.add(net, y + (index + 1) * pitch)
+                self.members[net] = half
+                self.floor[net] = y
         top = y + (len(nets) + 1) * pitch
         self.shields.append(top)
+        if mirror:
+            self.splits.append((y, top))
         return top
 
     def stub(self, net, x, y, layer="met3"):
@@ -135,29 +142,35 @@ class Tracks:
 
     def draw(self, groups=()):
         span = {net: (min(xs) - 0.3, max(xs) + 0.3) for net, xs in self.x.items() if xs}
-        # Tracks of one group share one length, so P and N (and I and Q) see equal wire.
-        for group in groups:
+        # Tracks of one group share one length, so P and N see equal wire. A split group's
+        # right half is the exact mirror of its left, so I and Q do too.
+        for group, mirror in groups:
             left = min(span[net][0] for net in group)
             right = max(span[net][1] for net in group)
+            if mirror:
+                left = min(left, *(-span[net][1] for net in mirror))
+                right = max(right, *(-span[net][0] for net in mirror))
             for net in group:
                 span[net] = (left, right)
+            for net in mirror:
+                span[net] = (-right, -left)
         for net, (left, right) in span.items():
             y = self.y[net]
             rect("met2", left, y - TRACK / 2, right, y + TRACK / 2)
         return span
 
 
-def tap_row(x0, x1, y):
-    """Substrate tap strip, 0.44 um high, bottom edge at y; its met1 carries VSS."""
+def tap_row(x0, x1, y, implant="psdm"):
+    """Substrate (or n-well, with nsdm) tap strip, 0.44 um high, bottom edge at y."""
     rect("tap", x0, y, x1, y + 0.44)
-    rect("psdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.565)
+    rect(implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.565)
     cuts("licon", x0 + 0.1, y + 0.135, x1 - 0.1, y + 0.305, 0.17, 0.17)
     rect("li", x0, y, x1, y + 0.44)
     cuts("mcon", x0 + 0.1, y + 0.135, x1 - 0.1, y + 0.305, 0.17, 0.19)
     rect("met1", x0, y, x1, y + 0.44)
 
 
-def mos(x, y, fingers, width, length, nets, gate_side, ends):
+def mos(x, y, fingers, width, length, nets, gate_side, ends, implant="nsdm"):
     """One transistor unit: diffusion from x (left) and y (bottom), `fingers` gates, strips named by nets.
 
     ends maps a strip net to "top" or "bottom" (via1 and a met2 collector at that end of the
@@ -176,7 +189,7 @@ def mos(x, y, fingers, width, length, nets, gate_side, ends):
         rect(layer, x0, v(v0), x1, v(v1))
 
     box("diff", x, 0, right, width)
-    box("nsdm", x - 0.125, -0.125, right + 0.125, width + 0.125)
+    box(implant, x - 0.125, -0.125, right + 0.125, width + 0.125)
 
     # gates and their bar
     bar_left = min(gates[0] - length / 2, gates[0] - 0.165)
@@ -280,8 +293,11 @@ def build():
         assert spec["nf"] % UNITS == 0, "every split device needs a whole number of fingers a unit"
     rf_fingers, lo_fingers = RF["nf"] // UNITS, LO["nf"] // UNITS
     rf_finger_w, lo_finger_w = RF["w"] / RF["nf"], LO["w"] / LO["nf"]
-    pairs = ["IA", "QA", "IC", "QC", "IB", "QB", "ID", "QD"]
-    order = pairs + pairs[::-1]
+    # I units on the left half, Q units mirrored on the right, so no I stub or track runs
+    # beside a Q one. Each half is common-centroid on its own.
+    half = ["A", "B", "C", "D", "D", "C", "B", "A"]
+    left_units = ["I" + name for name in half]
+    right_units = ["Q" + name for name in half[::-1]]
     cell_nets = {}
     for side in "IQ":
         low = side.lower()
@@ -298,34 +314,37 @@ def build():
     pitch = max(unit_width(rf_fingers, RF["l"]), unit_width(lo_fingers, LO["l"])) + UNIT_GAP
 
     # vertical plan, bottom up
-    y = tracks.group(["TAIL_I", "TAIL_Q"], 0.0)
+    y = tracks.group(["TAIL_I"], 0.0, mirror=["TAIL_Q"])
     rrf_y = y + 1.2 + R_RF["w"] / 2
     y = rrf_y + R_RF["w"] / 2 + 1.2
-    sr_nets = [cell_nets[name]["sr"] for name in ["IA", "IB", "IC", "ID", "QA", "QB", "QC", "QD"]]
-    y = tracks.group(sr_nets, y)
-    y = tracks.group(["IF_IP", "IF_IN", "IF_QP", "IF_QN"], y)
+    sr_i = [cell_nets["I" + name]["sr"] for name in "ABCD"]
+    sr_q = [cell_nets["Q" + name]["sr"] for name in "ABCD"]
+    y = tracks.group(sr_i, y, mirror=sr_q)
+    y = tracks.group(["IF_IP", "IF_IN"], y, mirror=["IF_QP", "IF_QN"])
     rf_y = y + 1.3
     rf_tap = rf_y + rf_finger_w + 0.6
     y = rf_tap + 0.44 + 0.8
-    lower = ["swb_i", "swd_i", "swb_q", "swd_q"]
-    upper = ["swa_i", "swc_i", "swa_q", "swc_q"]
-    y = tracks.group(lower, y)
+    y = tracks.group(["swb_i", "swd_i"], y, mirror=["swb_q", "swd_q"])
     rlo_y = y + 0.4 + R_LO["l"] / 2 + 0.1
     y = rlo_y + R_LO["l"] / 2 + 0.5
-    y = tracks.group(upper, y)
-    y = tracks.group(["LO_QN", "LO_QP", "LO_IN", "LO_IP"], y)
+    upper_top = tracks.group(["swa_i", "swc_i"], y, mirror=["swa_q", "swc_q"])
+    y = tracks.group(["LO_IN", "LO_IP"], upper_top, mirror=["LO_QN", "LO_QP"])
     lo_y = y + 1.3
     lo_tap = lo_y + lo_finger_w + 0.6
     y = lo_tap + 0.44 + 0.8
     tank_pitch = TRACK_PITCH + 0.4
     y = tracks.group(["TANK_N", "TANK_P"], y, tank_pitch)
-    cap_y = y + TRACK / 2 + 2.0
+    load_tap = y + TRACK / 2 + 0.6
+    load_y = load_tap + 0.44 + 0.4
+    load_finger = LOAD_P["w"] / LOAD_P["nf"]
+    cap_y = load_y + load_finger + 0.58 + 1.2
 
-    # mixer rows: LO units at half pitches, RF units at whole pitches, so their stubs interleave
-    lo_units = [(index + 0.5) * pitch for index in range(-9, 9)]
+    # mixer rows: LO units at half pitches, RF units at whole pitches, so their stubs interleave;
+    # dummies at both ends and between the halves
+    lo_units = [(index + 0.5) * pitch for index in range(-10, 10)]
     rf_units = [index * pitch for index in range(-9, 10)]
-    lo_names = [None] + order[:8] + order[8:] + [None]
-    rf_names = [None] + order[:8] + [None] + order[8:] + [None]
+    lo_names = [None] + left_units + [None, None] + right_units + [None]
+    rf_names = [None] + left_units + [None] + right_units + [None]
     row_edges = []
 
     def mixer_row(centres, names, row_y, tap_y, fingers, finger_w, length, gate_key, kind, gate_net, source_net):
@@ -373,7 +392,7 @@ def build():
     mixer_row(rf_units, rf_names, rf_y, rf_tap, rf_fingers, rf_finger_w, RF["l"], "gate_rf", "rf", "IF_IP", "sra_i")
 
     # R_LO between the switch source tracks, with its heads under them; dummies at both ends
-    rlo_names = [None, ("swa_i", "swb_i"), ("swc_q", "swd_q"), ("swa_q", "swb_q"), ("swc_i", "swd_i"), None]
+    rlo_names = [None, ("swa_i", "swb_i"), ("swc_i", "swd_i"), None, ("swc_q", "swd_q"), ("swa_q", "swb_q"), None]
     rlo_pitch = R_LO["w"] + RES_GAP
     dummies = []
     for index, nets in enumerate(rlo_names):
@@ -384,14 +403,14 @@ def build():
             dummies.append((cx, rlo_y, top_head))
             continue
         high, low = nets
-        rect("met1", top_head[0], top_head[1], top_head[2], tracks.y[upper[-1]] + 0.25)
-        rect("met1", bottom_head[0], tracks.y[lower[0]] - 0.25, bottom_head[2], bottom_head[3])
+        rect("met1", top_head[0], top_head[1], top_head[2], max(tracks.y[net] for net in ("swa_i", "swc_i")) + 0.25)
+        rect("met1", bottom_head[0], min(tracks.y[net] for net in ("swb_i", "swd_i")) - 0.25, bottom_head[2], bottom_head[3])
         for net in (high, low):
             via(cx, tracks.y[net], 1, 2)
             tracks.x[net].append(cx)
 
     # R_RF in one row, heads left and right; dummies at both ends
-    rrf_names = [None, "IA", "QC", "QB", "ID", "IC", "QA", "QD", "IB", None]
+    rrf_names = [None, "IA", "IC", "IB", "ID", None, "QD", "QB", "QC", "QA", None]
     rrf_pitch = R_RF["l"] + 2 * 2.08 + RES_GAP
     for index, name in enumerate(rrf_names):
         cx = (index - (len(rrf_names) - 1) / 2) * rrf_pitch
@@ -450,6 +469,31 @@ def build():
             rect("met3", x - 0.3, tracks.y[bottom_net] - 0.3, x + 0.3, fixed[side][1])
             via(x, tracks.y[bottom_net], 2, 3)
             tracks.x[bottom_net].append(x)
+
+    # band-3 load between the tank tracks and the caps: pfet on the axis in its own n-well,
+    # one resistor each side, outer heads over a whole RF pitch so their stubs miss the LO drains
+    load_width = unit_width(LOAD_P["nf"], LOAD_P["l"])
+    nets = ["l_p" if index % 2 == 0 else "l_n" for index in range(LOAD_P["nf"] + 1)]
+    strips, collectors, load_bar, _ = mos(-load_width / 2, load_y, LOAD_P["nf"], load_finger, LOAD_P["l"], nets, "top",
+                                          {"l_p": "bottom", "l_n": "top"}, implant="psdm")
+    tap_row(-load_width / 2, load_width / 2, load_tap, implant="nsdm")
+    for strip, net in zip(strips, nets):
+        if net == "l_p":
+            rect("met1", strip - 0.13, load_tap + 0.2, strip + 0.13, load_y + 0.1)
+    rect("nwell", -load_width / 2 - 0.18, load_tap - 0.18, load_width / 2 + 0.18, load_y + load_finger + 0.18)
+    load_cy = load_y + load_finger / 2
+    head_x = 3 * pitch
+    load_cx = head_x - (LOAD_R["l"] / 2 + 1.0)
+    for sign, tank, inner in ((-1, "TANK_P", "l_p"), (1, "TANK_N", "l_n")):
+        heads = sorted(resistor(sign * load_cx, load_cy, LOAD_R["w"], LOAD_R["l"], horizontal=True))
+        outer_head, inner_head = (heads[0], heads[1]) if sign < 0 else (heads[1], heads[0])
+        tracks.stub(tank, (outer_head[0] + outer_head[2]) / 2, outer_head[1] + 0.3, layer="met1")
+        x = (inner_head[0] + inner_head[2]) / 2
+        members, level = collectors[inner]
+        end = members[0] if sign < 0 else members[-1]
+        via(x, load_cy, 1, 2)
+        rect("met2", x - 0.19, min(load_cy, level) - 0.19, x + 0.19, max(load_cy, level) + 0.19)
+        rect("met2", min(x, end), level - 0.19, max(x, end), level + 0.19)
 
     # band switches above the caps, each split in two mirrored units, with their pull-downs
     top_cap = max(box[3] for box in caps.values())
@@ -519,10 +563,17 @@ def build():
     switch_right = max(edge[1] for edge in switch_edges)
     tap_row(switch_left, switch_right, switch_tap)
 
+    # load gate up the axis to CAP_A: met1 under the caps and bottom-plate tracks, met2 over the tap row
+    rise = switch_tap - 0.35
+    rect("met1", -0.16, load_bar[1], 0.16, rise + 0.16)
+    via(0, rise, 1, 2)
+    rect("met2", -0.15, rise, 0.15, tracks.y["CAP_A"])
+
     # tracks, with P/N and I/Q groups drawn to one length
     spans = tracks.draw(groups=[
-        ["TANK_P", "TANK_N"], ["LO_IP", "LO_IN", "LO_QP", "LO_QN"], ["IF_IP", "IF_IN", "IF_QP", "IF_QN"],
-        ["TAIL_I", "TAIL_Q"], upper + lower, sr_nets, ["a_p", "a_n", "b_p", "b_n"], ["CAP_A", "CAP_B"],
+        (["TANK_P", "TANK_N"], []), (["LO_IP", "LO_IN"], ["LO_QP", "LO_QN"]), (["IF_IP", "IF_IN"], ["IF_QP", "IF_QN"]),
+        (["TAIL_I"], ["TAIL_Q"]), (["swa_i", "swb_i", "swc_i", "swd_i"], ["swa_q", "swb_q", "swc_q", "swd_q"]),
+        (sr_i, sr_q), (["a_p", "a_n", "b_p", "b_n"], []), (["CAP_A", "CAP_B"], []),
     ])
 
     # VSS spines on both sides, joined by the tap rows and the dummy resistors
@@ -540,16 +591,21 @@ def build():
         edge = switch_right if sign > 0 else -switch_left
         rect("met1", sign * (edge - 0.1), switch_tap, sign * reach, switch_tap + 0.44)
     for cx, cy, head in dummies:
+        # the middle dummies reach VSS through the strap between the halves
+        if abs(cx) < 0.01:
+            rect("via1", -0.075, cy - 0.075, 0.075, cy + 0.075)
+            continue
         sign = 1 if cx > 0 else -1
         edge = head[2] if sign > 0 else head[0]
         rect("met1", edge - sign * 0.1, cy - 0.3, sign * reach, cy + 0.3)
 
-    # shield tracks, spine to spine
+    # shield tracks, spine to spine, and a strap between the halves of each split group
     for y in sorted(set(tracks.shields)):
         rect("met2", -reach - SPINE / 2 - 0.2, y - TRACK / 2, reach + SPINE / 2 + 0.2, y + TRACK / 2)
         for sign in (-1, 1):
             x = sign * (reach + SPINE / 2)
             rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect("met2", -TRACK / 2, min(split[0] for split in tracks.splits), TRACK / 2, max(split[1] for split in tracks.splits))
 
     # ports
     for net in ["LO_IP", "LO_IN", "LO_QP", "LO_QN", "IF_IP", "IF_IN", "IF_QP", "IF_QN",
