@@ -70,9 +70,12 @@ def print_figures(hops):
         print(f"{label}_settled = {int(result.settled)}")
         print(f"{label}_logic_ns = {entry['logic_ns']:.3f}")
         previous = entry["band"]
+    worst_ripple = 0.0
     for band in (1, 2, 3):
         worst = max(entry["ripple"] for entry in hops if entry["band"] == band)
+        worst_ripple = max(worst_ripple, worst)
         print(f"ripple_band{band}_pct = {worst * 100:.3f}")
+    print(f"ripple_pct = {worst_ripple * 100:.3f}")
     print(f"logic_ns = {max(entry['logic_ns'] for entry in hops):.3f}")
     print(f"settle_ns = {max(entry['settling'].time_s for entry in hops) * 1e9:.3f}")
 
