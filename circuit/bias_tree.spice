@@ -15,10 +15,11 @@ XREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 m=4 mult=4 ad=0.725 
 XTI TAIL_I tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=104 mult=104 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XTQ TAIL_Q tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=104 mult=104 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
-* output buffer tails, 1.75 mA each. Short and narrow, so each source node sees about 25 fF
-* and the tank's common mode at twice the carrier stays off the pair's Vgs. 29 uA/um.
-XTOP TAIL_OP out_gate VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.25 nf=6 ad=5.22 as=6.96 pd=31.7 ps=41.7
-XTON TAIL_ON out_gate VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.25 nf=6 ad=5.22 as=6.96 pd=31.7 ps=41.7
+* output buffer tails, 2.9 mA each in saturation and about 2.5 mA at the 0.3 V they get at tt.
+* 10 um fingers keep each source node near 40 fF, so the tank's common mode at twice the
+* carrier stays off the pair's Vgs.
+XTOP TAIL_OP out_gate VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.25 nf=10 ad=8.7 as=10.44 pd=52.9 ps=62.6
+XTON TAIL_ON out_gate VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.25 nf=10 ad=8.7 as=10.44 pd=52.9 ps=62.6
 
 * 100 uA into the pfet side
 XNS pdiode IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 m=4 mult=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
