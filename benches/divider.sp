@@ -52,12 +52,12 @@ IREFSET pref 0 100u
 XPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XPOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* mode lines as hop_logic drives them: clockwise (band 3), then counter-clockwise (band 1) at 18 ns
-VCW cw_s 0 pwl(0 {vdd} 18n {vdd} 18.05n 0)
-VCCW ccw_s 0 pwl(0 0 18n 0 18.05n {vdd})
+* mode lines as hop_logic drives them: clockwise (band 3), then counter-clockwise (band 1) at 20.3 ns
+VCW cw_s 0 pwl(0 {vdd} 20.3n {vdd} 20.35n 0)
+VCCW ccw_s 0 pwl(0 0 20.3n 0 20.35n {vdd})
 VDC dc_s 0 0
-VCA ca_s 0 pwl(0 0 18n 0 18.05n {vdd})
-VCB cb_s 0 pwl(0 0 18n 0 18.05n {vdd})
+VCA ca_s 0 pwl(0 0 20.3n 0 20.35n {vdd})
+VCB cb_s 0 pwl(0 0 20.3n 0 20.35n {vdd})
 RCW cw_s div_cw 200
 RCCW ccw_s div_ccw 200
 RDC dc_s div_dc 200
@@ -74,13 +74,13 @@ VGN2 gn2 0 0
 VGN1 gn1 0 0
 VGN0 gn0 0 0
 
-.save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(div_ccw) i(vdiv)
+.save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(div_ccw) i(vdiv) v(tail_i) v(tail_q)
 
 .control
 set num_threads=1
-tran 4p 28n 0 4p
+tran 4p 31.3n 0 4p
 set wr_singlescale
 set wr_vecnames
-wrdata divider.txt v(if_ip) v(if_in) v(if_qp) v(if_qn) v(div_ccw) i(vdiv)
+wrdata divider.txt v(if_ip) v(if_in) v(if_qp) v(if_qn) v(div_ccw) i(vdiv) v(tail_i) v(tail_q)
 .endc
 .end

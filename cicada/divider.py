@@ -9,13 +9,16 @@ from cicada.waves import (MeasurementError, check_waveform, require_window, resa
                           window_samples)
 
 IF_HZ = 528e6
-SIGNALS = ("v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)", "v(div_ccw)", "i(vdiv)")
+SIGNALS = ("v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)", "v(div_ccw)", "i(vdiv)", "v(tail_i)", "v(tail_q)")
 
-# Window starts in the divider deck, two IF periods each
-WINDOWS = (("cw", 14e-9), ("ccw", 24e-9))
+# Window starts in the divider deck, two IF periods each. Every figure comes from the second
+# window, and the first one, just before it, shows that the figure has stopped moving. The
+# coupling caps into the selector settle with about 2.5 ns after the start-up.
+WINDOWS = (("cw", 16.212e-9), ("ccw", 27.388e-9))
+EARLY_WINDOWS = (("cw", 12.424e-9), ("ccw", 23.6e-9))
 
 # Mode switch: clockwise to counter-clockwise on the DIV_CCW edge inside this span
-SWITCH_SPAN = (16e-9, 22e-9)
+SWITCH_SPAN = (18.5e-9, 22.5e-9)
 SWITCH_PHASE_DEG = 5.0
 
 
@@ -83,9 +86,17 @@ def window_mean(t, v, t0):
     return float(resample(t, v, t0, WINDOW_S, 4096).mean())
 
 
-def divider_figures(t, waves):
+def window_minimum(t, v, t0):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    check_waveform(t, v)
+    require_window(t, t0, t0 + WINDOW_S)
+    return float(window_samples(t, v, t0, t0 + WINDOW_S).min())
+
+
+def window_figures(t, waves, windows):
     figures = {}
-    for sequence, t0 in WINDOWS:
+    for sequence, t0 in windows:
         figures[f"phase_error_{sequence}_deg"] = quadrature_error(
             t, waves["v(if_ip)"], waves["v(if_in)"], waves["v(if_qp)"], waves["v(if_qn)"], t0, sequence)
         for path in ("i", "q"):
@@ -99,6 +110,22 @@ def divider_figures(t, waves):
         pins = sum(window_mean(t, waves[name], t0) for name in SIGNALS[:4])
         figures[f"common_mode_{sequence}_v"] = pins / 4
         figures[f"current_{sequence}_ma"] = window_mean(t, waves["i(vdiv)"], t0) * 1e3
+        figures[f"tail_min_{sequence}_v"] = min(window_minimum(t, waves[name], t0)
+                                                for name in ("v(tail_i)", "v(tail_q)"))
+    return figures
+
+
+def settling_change(early, final, prefix):
+    """Largest change of the figures named prefix* from the early to the final window."""
+    names = [name for name in early if name.startswith(prefix)]
+    if not names or any(name not in final for name in names):
+        raise MeasurementError(f"no figures {prefix}* in both windows")
+    return max(abs(final[name] - early[name]) for name in names)
+
+
+def divider_figures(t, waves):
+    figures = window_figures(t, waves, WINDOWS)
+    early = window_figures(t, waves, EARLY_WINDOWS)
 
     t_edge = edge_time(t, waves["v(div_ccw)"], *SWITCH_SPAN)
     quadrature = waves["v(if_qp)"] - waves["v(if_qn)"]
@@ -107,6 +134,12 @@ def divider_figures(t, waves):
     figures["hd3_dbc"] = max(value for name, value in figures.items() if name.startswith("hd3_"))
     figures["hd5_dbc"] = max(value for name, value in figures.items() if name.startswith("hd5_"))
     figures["offset_mv"] = max(abs(value) for name, value in figures.items() if name.startswith("offset_"))
+    figures["tail_min_v"] = min(figures["tail_min_cw_v"], figures["tail_min_ccw_v"])
+
+    # change from the early window, as a check that the bias and the mode switch have settled
+    figures["settle_phase_deg"] = settling_change(early, figures, "phase_error_")
+    figures["settle_offset_mv"] = settling_change(early, figures, "offset_")
+    figures["settle_amplitude_mv"] = settling_change(early, figures, "amplitude_")
     return figures
 
 

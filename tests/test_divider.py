@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from cicada.divider import edge_time, switch_time  # noqa: E402
+from cicada.divider import edge_time, settling_change, switch_time, window_minimum  # noqa: E402
 from cicada.waves import MeasurementError  # noqa: E402
 
 IF_HZ = 528e6
@@ -71,3 +71,37 @@ def test_switch_time_refuses_an_unsettled_or_truncated_waveform():
     short = t[t < 9e-9]
     with pytest.raises(MeasurementError, match="truncated"):
         switch_time(short, switched_sine(short, 4e-9, 0.1e-9), 4e-9, 10e-9)
+
+
+def test_window_minimum_known_answer():
+    # a 1056 MHz ripple about 0.3 V; its dip at 12 ns lies outside the window that starts at 2 ns
+    t = time_axis(14e-9)
+    tail = 0.3 + 0.02 * np.sin(2 * np.pi * 1.056e9 * t) - 0.1 * (np.abs(t - 12e-9) < 0.1e-9)
+    assert window_minimum(t, tail, 2e-9) == pytest.approx(0.28, abs=2e-4)
+    assert window_minimum(t, tail, 10e-9) == pytest.approx(0.18, abs=2e-4)
+
+
+def test_window_minimum_refuses_a_short_or_garbled_wave():
+    t = time_axis(4e-9)
+    with pytest.raises(MeasurementError):
+        window_minimum(t, np.full_like(t, 0.3), 2e-9)
+    t = time_axis(14e-9)
+    garbled = np.full_like(t, 0.3)
+    garbled[100] = np.nan
+    with pytest.raises(MeasurementError):
+        window_minimum(t, garbled, 2e-9)
+
+
+@pytest.mark.parametrize("i_change, q_change", [(0.1, -0.4), (-0.4, 0.1)])
+def test_settling_change_takes_the_largest_change_in_either_path(i_change, q_change):
+    early = {"offset_i_cw_mv": 1.0, "offset_q_cw_mv": -2.0, "amplitude_i_cw_mv": 300.0}
+    final = {"offset_i_cw_mv": 1.0 + i_change, "offset_q_cw_mv": -2.0 + q_change,
+             "amplitude_i_cw_mv": 350.0, "offset_mv": 2.4}
+    assert settling_change(early, final, "offset_") == pytest.approx(0.4)
+
+
+def test_settling_change_refuses_a_missing_figure():
+    with pytest.raises(MeasurementError):
+        settling_change({"offset_i_cw_mv": 1.0}, {"offset_q_cw_mv": 1.0}, "offset_")
+    with pytest.raises(MeasurementError):
+        settling_change({}, {"offset_i_cw_mv": 1.0}, "offset_")
