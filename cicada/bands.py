@@ -112,6 +112,13 @@ def added_lines(t, out_p, out_n, tank_p, tank_n, t0, carrier_hz, floor_dbc=ADDED
     }
 
 
+def spread_db(amplitudes):
+    """Ratio of the largest to the smallest carrier amplitude, in dB."""
+    if not amplitudes or min(amplitudes) <= 0.0:
+        raise MeasurementError("no carrier amplitudes to compare")
+    return 20.0 * math.log10(max(amplitudes) / min(amplitudes))
+
+
 def band_figures(t, waves):
     """One dict of figures for each band, from the output and tank waveforms."""
     figures = []
@@ -165,6 +172,7 @@ def print_figures(figures, start):
         print(f"power_band{band}_mw = {entry['power_mw']:.2f}")
         print(f"out_hd3_band{band}_dbc = {entry['hd3_dbc']:.2f}")
     print(f"bands_ok = {sum(entry['ok'] for entry in figures)}")
+    print(f"tank_spread_db = {spread_db([entry['tank'].carrier_v for entry in figures]):.2f}")
     print(f"swing_mvpp = {min(entry['out'].swing_mvpp for entry in figures):.1f}")
     print(f"power_mw = {max(entry['power_mw'] for entry in figures):.2f}")
     print(f"out_hd3_dbc = {max(entry['hd3_dbc'] for entry in figures):.2f}")

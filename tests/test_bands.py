@@ -122,3 +122,13 @@ def test_added_lines_refuse_truncated_input():
     tank_p, tank_n = band_3_lines(t, 2e-9, -36.0, -40.0)
     with pytest.raises(MeasurementError):
         added_lines(t, tank_p, tank_n, tank_p, tank_n, 2e-9, BAND_3_HZ)
+
+
+def test_spread_takes_largest_over_smallest_in_either_order():
+    from cicada.bands import spread_db
+    assert spread_db([0.5, 1.0, 0.8]) == pytest.approx(6.0206, abs=1e-3)
+    assert spread_db([1.0, 0.8, 0.5]) == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        spread_db([])
+    with pytest.raises(MeasurementError):
+        spread_db([0.0, 1.0])
