@@ -1,11 +1,14 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first whole circuit was brought up, with its cause and
-the fix. Figures come from the schematic at tt unless a corner is named.
+Each entry is a failure met on the way, with its cause and the fix. Figures come from the
+schematic at tt unless a corner is named or the drawn core is said to be extracted.
+
+First circuit
+-------------
 
 Tank tuned 4 to 10 % low
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 The first band bank put the three bands at 3290, 3670 and 4020 MHz (AC impedance of the tank
 with the mixer, bank, inductor and output buffer attached). The mixer drains, the buffer's
 coupling capacitors and the wire estimates add about 185 fF a side that the first sizing left
@@ -13,34 +16,34 @@ out. The fixed MIM was cut from 12 to 10.25 um square and units A and B were sca
 measured steps, which gives 3420, 3950 and 4500 MHz.
 
 Mixer tail at 0.2 V
--------------------
+~~~~~~~~~~~~~~~~~~~
 With the IF common mode at 1.2 V the RF devices needed 0.9 V of gate-source voltage, body effect
 included, and the tails sat at 0.2 V. The divider's selector loads now set the IF common mode
 to 1.3 V, which leaves the tails near 0.29 V at tt.
 
 Weak LO commutation
--------------------
+~~~~~~~~~~~~~~~~~~~
 quad_buffer gives 0.23 V a side, not the 0.3 V first assumed, because its resistor loads cannot
 swing further above a 1.47 V common mode. With 200 ohm between the LO switch sources the pairs
 barely commutated and band 1 reached only 384 mVpp at the output. R_LO is now about 100 ohm,
 which keeps the LO port degenerated but lets it switch.
 
 Dead output for 15 ns after the supply ramp
--------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 quad_buffer and divider built their tails from 50 uA bias lines, which had to charge about
 3 pF of mirror gates (divider mirrors at L = 1) and a 0.5 pF decoupling capacitor. Nothing came
 out until 14 ns. The bias lines now carry 100 uA, the divider's mirrors use L = 0.5, and the
 decoupling capacitor is 0.1 pF, so the output starts about 3 ns after the ramp.
 
 Band 2 took 9 ns to settle
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 The DC-mode branch of the divider's selector took its gate bias from a high-value resistor
 divider with a hold capacitor. Every switch into DC mode dragged that node and it recovered
 with a time constant of several ns. The DC pairs now have their gates on VDD, and a pfet parks
 the idle DC branch off.
 
 Divider start-up took about 12 ns
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 After the supply ramp the Q path carried a DC error that decayed with a time constant of about
 1.6 ns. The shaping ladder's lowest pole was at 146 MHz, because its last node also carries the
 selector gates (about 40 fF) that the first sizing left out. The ladder was resized with the
@@ -48,7 +51,7 @@ real node capacitances (lowest pole about 410 MHz), and the benches wait 6 ns af
 before the first hop.
 
 LO feedthrough -21 dBc under mismatch
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 On the first two mismatch draws at tt the LO came through at -21.4 and -24.3 dBc at the output,
 against the -26 dBc spur limit (trim bench). The divider's output offset had a sigma of 13 mV
 over 20 draws (divider bench), because the selector had a voltage gain near 3 and amplified its
@@ -59,14 +62,14 @@ at tt is now -34 dBc. The price is a higher IF third harmonic (about -26 dBc at 
 -28 dBc target) and a slower selector output pole (about 0.38 ns).
 
 Output swing 376 mVpp at ss_hot
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At ss_hot band 1 gave 376 mVpp against the 400 mVpp limit (bands bench at ss_hot). The LO
 common mode falls with the supply, and with regular-Vt LO switches the RF devices were left
 with 0.18 V of drain-source voltage, so the conversion gain dropped. The LO switches are now
 low-Vt devices, which gives the RF devices back 0.09 V, and band 1 reaches 511 mVpp there.
 
 Divider latches starved at ss_hot
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The divider's quadrature error had a sigma of 1.1 deg at ss_hot in clockwise mode (divider
 bench, 20 draws), over the 0.8 deg limit. One draw was still settling in its measurement
 window. The clock stage's output common mode was 0.62 V at ss_hot, which left the latch tails
@@ -75,14 +78,109 @@ at 0.06 V and well short of their current. A smaller common-mode resistor (1.1 i
 0.56 and 0.57 deg.
 
 Slow switch lines at ss_hot
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With each flop driving its inverter from Q_N, CAP_B rose 0.76 ns after HOP at ss_hot with its
 real load. The flops now hold the complement of each line and drive the inverter from Q, and
 the band switch lines use inv_8, which gives 0.59 ns. The worst hop at ss_hot went from 2.95
 to 2.66 ns.
 
 Hop deck voided by an unsaved vector
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The hop deck read v(vdd) after the operating point, but its .save list did not hold that node,
 so ngspice stopped with an error and signoff voided the run. The unused line was removed from
 every deck.
+
+Corners, mismatch and the drawn core
+------------------------------------
+
+Copies made with m shared one mismatch draw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every ``m=N`` instance (the 140-unit mixer tails, the bias mirrors and the quad_buffer trim
+units) drew one unit's mismatch for all N copies, because the kit divides each mismatch term by
+sqrt(l*w*mult) and ``m`` does not set ``mult``. Each now carries ``mult=N`` as well. On the first
+circuit at tt over the 20 draws (divider and trim benches, same commit with and without
+``mult``), the divider's quadrature sigma moved from 0.502 to 0.499 deg (clockwise) and from
+0.530 to 0.527 deg (counter-clockwise), the IF amplitude's spread fell from 22.6 to 12.2 mV
+sigma, and draw 18's untrimmed image at the output went from -39.2 to -44.7 dBc in band 1 and
+from -41.8 to -48.5 dBc in band 3. The worst untrimmed image of the 20 draws moved from -39.2
+to -42.6 dBc.
+
+The IREF source starved the bias tree
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With IREF fed from VDD through a pfet mirror, as a real reference would be, nothing came out:
+the stacked reference diodes needed 1.63 V at tt, which left the bench mirror in triode, and
+100 uA had to charge about 10 pF of mirror gates on ``nref`` (about 70 ns). IREF now sinks into
+one diode (about 0.8 V at the pin, 0.86 V or more below VDD at every corner), the mixer tail
+line has its own 1 mA diode fed through a pfet mirror, and native followers pre-charge the
+tail line and the quad_buffer and divider bias pins from replica levels.
+
+Output buffer bias relaxed for 5 ns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+out_buffer's gates were kicked to 1.74 V by the supply ramp and relaxed through 20 kOhm into
+200 fF. The gate bias is now a compensated divider from the tank (the coupling MIM and the two
+resistors share one ratio), so the gates sit at their bias as soon as the ramp ends.
+
+RF halves in triode at the IF peak
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the first circuit at ss_hot (headroom bench) the RF halves' Vds - Vdsat fell to -0.12 V at
+the IF peak (-0.08 V averaged over the LO cycle). At the peak one half carries about 1.6 mA and
+its Vdsat rose to 0.23 V, while its source follows the gate up. Halving R_LO gained only
+12 mV, so the drop across R_LO was not the cause. The RF halves went from W=32 to W=48 and the LO
+switches from W=24 to W=36, R_RF from about 52 to 36 Ohm (its drop only sets the tail's
+compliance), and the IF common mode came down from 1.30 to 1.08 V at tt. The lowest margin over
+both sequences is now 0.11 V at ss_hot. LO switches of W=48 gave 20 mV more but cost 1 dB of LO
+swing from quad_buffer.
+
+More tail current lowered band 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A band-1 boost of 35 % more mixer tail current, switched with CAP_B, lowered band 1 at ss_hot
+from 537 to 436 mVpp at the tank and the swing row to 378 mVpp. With R_LO between the switch
+sources the LO pairs are degenerated, so a larger tail current is commutated less fully. The
+tails at 2.6 mA gave 0.4 dB more swing than at 3.5 mA. The boost was removed, and band 3 is
+brought down to band 1 by a switched load in band_bank instead.
+
+Extracted core coupled I into Q
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the first drawn core in every bench, the image at tt with no mismatch was -47.0 dBc in
+band 1 and -50.7 dBc in band 3, against -75 and -88 dBc on the schematic, and the divider bench
+read +0.61 and -0.54 deg of quadrature error at the IF pins. IF_IN coupled 4.5 fF to IF_QP, and
+the core's I and Q nets are driven through 390 Ohm (LO) and about 2 kOhm (IF), so a few fF is a
+few tenths of a degree. The core's own row now drives it through those impedances.
+
+Tank 5 to 9 % low on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The drawn core put about 82 fF of wiring on each tank node against a 30 fF estimate, and the
+wider LO switches added their drains, so the tank peaked 4.8 to 9.0 % low at tt. The MIM units
+were resized on the extraction, and the tank and tail wire estimates left the schematic.
+
+Offset from the DC pairs in the running modes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The divider showed 2 to 5 mV of offset at the RF port with no mismatch. The DC-mode pairs had
+their gates on VDD and conducted from the parked source node into the IF pins in their 5:3
+ratio in the clockwise and counter-clockwise modes. Their gates now follow DIV_DC.
+
+Shaping stage clipped at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The buffered filter stage of the divider clipped at ff_cold and gave back the third harmonic
+(HD3 -27.4 dBc against -35 dBc at tt). More degeneration fixed it but cut the IF amplitude to
+138 mV at ss_hot and band 1's output to 249 mVpp there, below the swing row, so that version was
+not taken.
+
+Floating bottom plates
+~~~~~~~~~~~~~~~~~~~~~~
+After a hop out of band 1, unit B's bottom plates were left near -0.15 V by the switch's channel
+charge, the off switch loaded the tank, and band 2 after the hop sat 0.55 dB below band 2 held
+from reset at ss_hot (plates saved in a variant of the bands deck: 1.455 V held against
+-0.12 V after the hop). Each plate now has a pfet to its own tank node, on while its unit is off.
+
+Headroom bench read the extracted devices backwards
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the extracted core the headroom bench printed margins near -1.3 V, because Magic may name a
+device's drain and source either way round and ngspice then reports a negative Vds. The bench
+now takes the magnitude of Vds.
+
+Trim run cut short by its own stop time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first trim run with hops failed its last window by 40 fs: the stop time was written with
+four decimals of a nanosecond and the last segment ended exactly there. The run now goes
+0.1 ns past the last segment.
