@@ -34,4 +34,12 @@ XRLP TANK_P l_p VSS sky130_fd_pr__res_high_po w=2 l=1.4
 * the resistors in bands 1 and 2, where it costs Q (W=20 took 7 % off band 1's |Z|)
 XML l_p CAP_A l_n l_p sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.90 pd=6.45 ps=12.9
 XRLN l_n TANK_N VSS sky130_fd_pr__res_high_po w=2 l=1.4
+
+* Bottom plates to their own tank node while the unit is off. Without these the plates float
+* near -0.15 V on the switch's channel charge and the off switch loads the tank. Each pfet sits
+* in an n-well on its tank node; about 0.7 ns of Ron times the unit's MIM at tt.
+XHA1 a_p CAP_A TANK_P TANK_P sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHA2 a_n CAP_A TANK_N TANK_N sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHB1 b_p CAP_B TANK_P TANK_P sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XHB2 b_n CAP_B TANK_N TANK_N sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends band_bank

@@ -16,6 +16,8 @@ MIM_B = dict(w=12.62, l=12.62)
 SWITCH_A = dict(w=48, l=0.15, nf=8)
 SWITCH_B = dict(w=72, l=0.15, nf=12)
 PULL_DOWN = dict(w=1, l=0.15, nf=1)
+PLATE_A = dict(w=1, l=0.15, nf=1)
+PLATE_B = dict(w=1.5, l=0.15, nf=1)
 LOAD_R = dict(w=2, l=1.4)
 LOAD_P = dict(w=10, l=0.15, nf=2)
 UNITS = 2
@@ -562,6 +564,49 @@ def build():
     switch_left = min(edge[0] for edge in switch_edges)
     switch_right = max(edge[1] for edge in switch_edges)
     tap_row(switch_left, switch_right, switch_tap)
+
+    # plate pfets beyond the switches, in one n-well per side on that side's tank node, which
+    # comes up from the unit-A top plate below on met4
+    holders = []
+    x = switch_right + 1.3
+    for bank, spec, gate in (("a", PLATE_A, "CAP_A"), ("b", PLATE_B, "CAP_B")):
+        width = unit_width(spec["nf"], spec["l"])
+        holders.append((x, width, bank, spec, gate))
+        x += width + 1.0
+    well_tap = holders[-1][0] + holders[-1][1] + 0.6 + 0.22
+    holder_top = switch_y + max(spec["w"] for _, _, _, spec, _ in holders)
+    hold_rail = (switch_y - 0.4, switch_y - 0.17)
+    for side in (1, -1):
+        near = "p" if side < 0 else "n"
+        tank = "TANK_P" if side < 0 else "TANK_N"
+        for left, width, bank, spec, gate in holders:
+            x0 = left if side > 0 else -left - width
+            own = f"{bank}_{near}"
+            nets = [own, tank] if side > 0 else [tank, own]
+            strips, collectors, bar, _ = mos(x0, switch_y, spec["nf"], spec["w"] / spec["nf"], spec["l"], nets, "top",
+                                             {own: "bottom", tank: "tap"}, implant="psdm")
+            for strip, net in zip(strips, nets):
+                if net == tank:
+                    rect("met1", strip - 0.13, hold_rail[0], strip + 0.13, switch_y + 0.1)
+            members, level = collectors[own]
+            rect("via2", members[0] - 0.1, level - 0.1, members[0] + 0.1, level + 0.1)
+            tracks.stub(own, members[0], level)
+            tracks.stub(gate, (bar[0] + bar[2]) / 2, bar[1] + 0.1, layer="met1")
+        tap_x = side * well_tap
+        inner = side * (holders[0][0] + holders[0][1] - 0.145 - 0.13)
+        rect("met1", inner, hold_rail[0], tap_x, hold_rail[1])
+        rect("tap", tap_x - 0.22, switch_y, tap_x + 0.22, holder_top)
+        rect("nsdm", tap_x - 0.345, switch_y - 0.125, tap_x + 0.345, holder_top + 0.125)
+        cuts("licon", tap_x - 0.085, switch_y + 0.1, tap_x + 0.085, holder_top - 0.1, 0.17, 0.17)
+        rect("li", tap_x - 0.22, switch_y, tap_x + 0.22, holder_top)
+        cuts("mcon", tap_x - 0.085, switch_y + 0.1, tap_x + 0.085, holder_top - 0.1, 0.17, 0.19)
+        rect("met1", tap_x - 0.22, hold_rail[0], tap_x + 0.22, holder_top)
+        well_edges = sorted((side * (holders[0][0] - 0.18), side * (well_tap + 0.22 + 0.18)))
+        rect("nwell", well_edges[0], switch_y - 0.18, well_edges[1], holder_top + 0.18)
+        riser_y = (switch_y + holder_top) / 2
+        via(tap_x, riser_y, 1, 4)
+        plate = caps["a_p" if side < 0 else "a_n"]
+        rect("met4", tap_x - 0.3, plate[3] - 0.5, tap_x + 0.3, riser_y + 0.2)
 
     # load gate up the axis to CAP_A: met1 under the caps and bottom-plate tracks, met2 over the tap row
     rise = switch_tap - 0.35
