@@ -86,3 +86,11 @@ Hop deck voided by an unsaved vector
 The hop deck read v(vdd) after the operating point, but its .save list did not hold that node,
 so ngspice stopped with an error and signoff voided the run. The unused line was removed from
 every deck.
+
+Floating bottom plates after a hop
+----------------------------------
+When CAP_A or CAP_B fell, the off unit's bottom plates were left near -0.15 V by the switch's
+channel charge, so the off switch stayed partly on and loaded the tank. Band 2 after a band-1
+hop sat 0.55 dB below band 2 held from reset at ss_hot. Each plate now has a small pfet to its
+own tank node, gated by the unit's CAP line, which holds the plates at the tank's DC level
+whenever the unit is off. The MIMs were retuned for the plates' lower junction capacitance.
