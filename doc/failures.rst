@@ -171,7 +171,8 @@ Floating bottom plates
 After a hop out of band 1, unit B's bottom plates were left near -0.15 V by the switch's channel
 charge, the off switch loaded the tank, and band 2 after the hop sat 0.55 dB below band 2 held
 from reset at ss_hot (plates saved in a variant of the bands deck: 1.455 V held against
--0.12 V after the hop). Each plate now has a pfet to its own tank node, on while its unit is off.
+-0.12 V after the hop). Each plate now has a pfet to its own tank node, on while its unit is off, and the MIMs were
+retuned for the plates' lower junction capacitance.
 
 Headroom bench read the extracted devices backwards
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
