@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan. Each finding below was worked as a concrete failing case. The
 table keeps the case, how serious it was, what changed and what shows the fix today. A second
-reading of the plan, also without simulation, gave cases 10 to 15.
+reading of the plan, also without simulation, gave cases 10 to 15. Cases 16 to 24 come from the
+review of the first circuit, which repeated its sign-off in a clean clone and measured its run
+folders.
 
 .. list-table::
    :header-rows: 1
@@ -103,16 +105,19 @@ reading of the plan, also without simulation, gave cases 10 to 15.
    * - 12
      - Each transition tried at one clock phase hides up to 0.47 ns of wait.
      - serious
-     - The mode change no longer waits for a divider edge. The hop bench makes every
-       transition twice, the second pass half an IF period later.
-     - The hop bench. At ss_hot the 3-to-1 hop took 2.96 ns at one phase and 2.08 ns at the
-       other, so more offsets over the IF period are on the pending list.
+     - The mode change no longer waits for a divider edge. The trim bench's whole-circuit runs
+       hop 2-3-1-2 on odd draws and 2-1-3-2 on even draws, with HOP at one of five offsets
+       spread over the 1.894 ns IF period (the first 20 ps after a clock edge), so over the 20
+       draws each of the six transitions meets each offset twice.
+     - The own row hop_draws (trim.settle_ns, 20 draws, every corner) and
+       ``test_twenty_draws_meet_every_transition_at_every_offset``.
    * - 13
      - The ripple budget leaves out the image, and the hop bench runs without mismatch, so a
        die with a -38 dBc image hops 0.4 ns slower than the bench shows.
      - serious
-     - Not fixed yet: the hop bench still runs the nominal circuit.
-     - On the pending list.
+     - Hops run on the mismatch draws in the trim bench (case 12); the hop bench keeps the
+       nominal circuit for the locked hop row.
+     - The own row hop_draws.
    * - 14
      - A limiting output buffer puts its third harmonic near -10 dBc at the output, and a spur
        search that only looks near the carrier never sees it.
@@ -129,3 +134,70 @@ reading of the plan, also without simulation, gave cases 10 to 15.
      - The comparison is to be made in the band with the worse image, with a vector-error
        budget for the model of about 0.03 deg.
      - Not built yet (the model), on the pending list with this rule.
+   * - 16
+     - ``m=N`` copies shared one draw with one unit's sigma (the kit divides by
+       sqrt(l*w*mult)); every mismatch figure was off.
+     - serious
+     - ``mult=N`` on every ``m=N`` instance. Old and new figures of the divider and trim benches
+       at tt are in the failure notes (draw 18: -39.2 to -44.7 dBc in band 1).
+     - The divider and trim benches at every corner.
+   * - 17
+     - The bias lines settled with time constants near 10 ns (``nref``) and 4.7 ns (out_buffer's
+       gates), so the benches measured a drifting circuit.
+     - serious
+     - A 1 mA local diode on the tail line, native-follower pre-charge of every bias pin,
+       out_buffer biased by a compensated divider, and the divider's start-up (see the
+       closing results).
+     - The own row startup (bands.startup_ns at most 8 ns, every corner); the divider bench's
+       settle figures.
+   * - 18
+     - Every deck echoed ``op_converged = 1`` whatever the operating point did.
+     - minor
+     - The figure is gone. The divider deck starts from an operating point at full supply
+       with a nodeset on the latch; the whole-circuit decks start from the supply ramp.
+     - The decks.
+   * - 19
+     - The IREF pin needed 1.739 V at ss_cold against a 1.71 V supply; the benches hid it
+       behind a fixed 1.8 V rail.
+     - serious
+     - IREF sinks into one diode; the cascode and the tail line are biased apart. Every deck
+       feeds IREF from VDD through a pfet mirror.
+     - The own row iref_headroom (at least 0.35 V, every corner).
+   * - 20
+     - RF halves near triode at ss_hot.
+     - serious
+     - Found right by simulation: -0.12 V of Vds - Vdsat at the IF peak at ss_hot on the first
+       circuit (headroom bench). The RF halves and LO switches are wider, R_RF smaller, the IF
+       common mode 0.2 V lower and the tails at 2.6 mA. Halving R_LO gave only 12 mV and was not
+       used.
+     - The headroom bench and its own row mixer_headroom (lowest Vds - Vdsat of every RF half
+       and LO switch at least 50 mV, every corner).
+   * - 21
+     - out_buffer turned the tank's common-mode 6864 MHz into a differential 2376 MHz line and
+       raised the carrier's third harmonic by 11 to 16 dB.
+     - serious
+     - Short, narrow tails (about 25 fF on each source), a low-Vt pair with 250 Ohm between the
+       sources and a peaking capacitor across it, and a compensated-divider gate bias. The
+       bands bench prints each band's worst line at OUT beside TANK.
+     - The own rows out_added (at most 1 dB, every corner) and out_harmonic.
+   * - 22
+     - Band 1 sat 4.1 dB below band 2 at ss_hot and set the swing and the largest hop step.
+     - serious
+     - A band-1 boost of the mixer tails was tried and lowered band 1 (failure notes). Band 3
+       gets a switched load in band_bank (a pfet and two res_high_po across the tank, on only
+       in band 3), and band 2's level is set by the divider's DC pair ratio.
+     - The own row band_balance (tank amplitudes within 1.5 dB, every corner).
+   * - 23
+     - The MIM units were commented as 180 and 270 fF; the kit gives 214 and 320 fF.
+     - minor
+     - Comments now give the kit's (w+0.15)(l+0.15)*2 fF/um2; the units were retuned on the
+       extracted core at tt.
+     - The bands bench.
+   * - 24
+     - The I path's offset at the RF port had a sigma of 3.3 to 3.8 mV; LO feedthrough reached
+       -28.3 dBc on one draw at ss_hot.
+     - serious against the spur margin
+     - The DC pairs' gates follow DIV_DC (they leaked 2 to 5 mV of systematic offset); see the
+       closing results for the divider's 20-draw figures.
+     - The trim bench's lo_feedthrough_dbc and the own row spur_margin (at most -29 dBc, 20
+       draws, every corner).
