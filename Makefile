@@ -16,10 +16,10 @@ test:
 # main job: the whole circuit at the typical corner, bands 1, 2 and 3
 typical: bands
 
-bands hop:
+bands hop: layout
 	signoff sim $(CONFIG) $@ --corner tt
 
-divider trim headroom:
+divider trim headroom: layout
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 signoff: layout
