@@ -10,9 +10,9 @@ RF = dict(w=48, l=0.15, nf=6)
 LO = dict(w=36, l=0.15, nf=6)
 R_RF = dict(w=20, l=1.0)
 R_LO = dict(w=5.73, l=0.55)
-MIM_FIXED = dict(w=6.21, l=6.21)
-MIM_A = dict(w=9.67, l=9.67)
-MIM_B = dict(w=12.48, l=12.48)
+MIM_FIXED = dict(w=6.32, l=6.32)
+MIM_A = dict(w=9.70, l=9.70)
+MIM_B = dict(w=12.53, l=12.53)
 SWITCH_A = dict(w=48, l=0.15, nf=8)
 SWITCH_B = dict(w=72, l=0.15, nf=12)
 PULL_DOWN = dict(w=1, l=0.15, nf=1)
@@ -26,6 +26,7 @@ UNITS = 2
 UNIT_GAP = 1.35
 TRACK = 0.4
 TRACK_PITCH = 0.8
+PIN_PITCH = 1.0
 STUB = 0.36
 RES_GAP = 1.3
 CAP_GAP = 2.4
@@ -104,58 +105,73 @@ class Tracks:
         self.shields = []
         self.members = {}
         self.floor = {}
-        self.splits = []
+        self.ceiling = {}
 
     def add(self, net, y):
         self.y[net], self.x[net] = y, []
 
-    def group(self, nets, y, pitch=TRACK_PITCH, mirror=None):
-        """A VSS shield, the nets, and a VSS shield, from y up at one pitch; returns the top shield's y.
+    def group(self, nets, y, pitch=TRACK_PITCH, upper=None):
+        """A VSS shield, the nets and a VSS shield from y up at one pitch, then the upper nets and
+        one more shield above; returns the top shield's y.
 
         The shields give the outer tracks of a group the same neighbours as the inner ones, so
-        matched nets see equal capacitance. Nets in mirror take the same heights on the right
-        half of the core, while nets lie on the left half.
+        matched nets see equal capacitance. A stack with upper nets gets a second shield at
+        each end, because its bottom and top tracks face different rows and I and Q must not.
         """
-        self.shields.append(y)
-        for half in (nets, mirror or []):
-            for index, net in enumerate(half):
-                self.add(net, y + (index + 1) * pitch)
-                self.members[net] = half
+        stack = list(nets) + list(upper or [])
+        level = y
+        self.shields.append(level)
+        if upper:
+            level += pitch
+            self.shields.append(level)
+            y = level
+        for part in (nets, upper):
+            if not part:
+                continue
+            for index, net in enumerate(part):
+                self.add(net, level + (index + 1) * pitch)
+                self.members[net] = stack
                 self.floor[net] = y
-        top = y + (len(nets) + 1) * pitch
-        self.shields.append(top)
-        if mirror:
-            self.splits.append((y, top))
-        return top
+            level += (len(part) + 1) * pitch
+            self.shields.append(level)
+        for net in stack:
+            self.ceiling[net] = level
+        if upper:
+            level += pitch
+            self.shields.append(level)
+        return level
 
     def stub(self, net, x, y, layer="met3"):
         track, x = self.y[net], snap(x)
         width = STUB if layer == "met3" else 0.32
-        # In a shielded group every stub runs on to the group's far track, so each net gets the
-        # same stub length and the same crossings whatever its place in the group.
-        far = track
-        if net in self.members:
-            ys = [self.y[member] for member in self.members[net]]
-            far = min(ys) if y > track else max(ys)
-        ends = sorted((y, far))
-        rect(layer, x - width / 2, ends[0] - 0.2, x + width / 2, ends[1] + 0.2)
+        # Every stub runs on across its whole stack into the far shield, past the other cell's
+        # pair too. Stubs then have one length, and every crossing is a whole one: a stub that
+        # ended on a track edge gave that track less fringe than its mirror partner.
+        if net not in self.members:
+            ends = (min(y, track) - 0.2, max(y, track) + 0.2)
+        elif y > track:
+            ends = (self.floor[net] + 0.15, y + 0.2)
+        else:
+            ends = (y - 0.2, self.ceiling[net] - 0.15)
+        rect(layer, x - width / 2, ends[0], x + width / 2, ends[1])
         via(x, track, 1 if layer == "met1" else 2, 2 if layer == "met1" else 3)
         self.x[net].append(x)
 
-    def draw(self, groups=()):
+    def draw(self, groups=(), stacks=()):
         span = {net: (min(xs) - 0.3, max(xs) + 0.3) for net, xs in self.x.items() if xs}
-        # Tracks of one group share one length, so P and N see equal wire. A split group's
-        # right half is the exact mirror of its left, so I and Q do too.
-        for group, mirror in groups:
+        for group in groups:
             left = min(span[net][0] for net in group)
             right = max(span[net][1] for net in group)
-            if mirror:
-                left = min(left, *(-span[net][1] for net in mirror))
-                right = max(right, *(-span[net][0] for net in mirror))
             for net in group:
                 span[net] = (left, right)
-            for net in mirror:
-                span[net] = (-right, -left)
+        # The Q tracks only need the inner half of the row, so their outer parts are stubless
+        # extensions that match them to the I tracks. Every stacked track also runs 0.6 um
+        # past the outermost stub or dummy column, so the end units of an I region see the same
+        # whole crossings as the Q units in the middle of the row.
+        for nets, reach in stacks:
+            half = max(reach, *(abs(x) for net in nets for x in self.x[net])) + 0.6
+            for net in nets:
+                span[net] = (-half, half)
         for net, (left, right) in span.items():
             y = self.y[net]
             rect("met2", left, y - TRACK / 2, right, y + TRACK / 2)
@@ -295,11 +311,12 @@ def build():
         assert spec["nf"] % UNITS == 0, "every split device needs a whole number of fingers a unit"
     rf_fingers, lo_fingers = RF["nf"] // UNITS, LO["nf"] // UNITS
     rf_finger_w, lo_finger_w = RF["w"] / RF["nf"], LO["w"] / LO["nf"]
-    # I units on the left half, Q units mirrored on the right, so no I stub or track runs
-    # beside a Q one. Each half is common-centroid on its own.
-    half = ["A", "B", "C", "D", "D", "C", "B", "A"]
-    left_units = ["I" + name for name in half]
-    right_units = ["Q" + name for name in half[::-1]]
+    # I-Q-Q-I: one unit of every I device in each outer region and one of every Q device in
+    # each inner region, the right half the mirror of the left. Every device, both cells and
+    # both IF and LO signs then share one centroid on the axis.
+    region = ["A", "B", "C", "D"]
+    outer = ["I" + name for name in region]
+    inner = ["Q" + name for name in region]
     cell_nets = {}
     for side in "IQ":
         low = side.lower()
@@ -316,21 +333,23 @@ def build():
     pitch = max(unit_width(rf_fingers, RF["l"]), unit_width(lo_fingers, LO["l"])) + UNIT_GAP
 
     # vertical plan, bottom up
-    y = tracks.group(["TAIL_I"], 0.0, mirror=["TAIL_Q"])
+    y = tracks.group(["TAIL_I"], 0.0, upper=["TAIL_Q"])
     rrf_y = y + 1.2 + R_RF["w"] / 2
     y = rrf_y + R_RF["w"] / 2 + 1.2
     sr_i = [cell_nets["I" + name]["sr"] for name in "ABCD"]
     sr_q = [cell_nets["Q" + name]["sr"] for name in "ABCD"]
-    y = tracks.group(sr_i, y, mirror=sr_q)
-    y = tracks.group(["IF_IP", "IF_IN"], y, mirror=["IF_QP", "IF_QN"])
+    y = tracks.group(sr_i, y, upper=sr_q[::-1])
+    y = tracks.group(["IF_IP", "IF_IN"], y, PIN_PITCH, upper=["IF_QN", "IF_QP"])
     rf_y = y + 1.3
     rf_tap = rf_y + rf_finger_w + 0.6
-    y = rf_tap + 0.44 + 0.8
-    y = tracks.group(["swb_i", "swd_i"], y, mirror=["swb_q", "swd_q"])
-    rlo_y = y + 0.4 + R_LO["l"] / 2 + 0.1
-    y = rlo_y + R_LO["l"] / 2 + 0.5
-    upper_top = tracks.group(["swa_i", "swc_i"], y, mirror=["swa_q", "swc_q"])
-    y = tracks.group(["LO_IN", "LO_IP"], upper_top, mirror=["LO_QN", "LO_QP"])
+    # R_LO lies on its side under the switch source tracks, and its heads end under the first
+    # shield. A head reaching under the tracks would couple its whole width to the other cell.
+    rlo_y = rf_tap + 0.44 + 1.0 + R_LO["w"] / 2
+    y = rlo_y + R_LO["w"] / 2
+    sw_i = [f"sw{name}_i" for name in "abcd"]
+    sw_q = [f"sw{name}_q" for name in "abcd"]
+    upper_top = tracks.group(sw_i, y, upper=sw_q[::-1])
+    y = tracks.group(["LO_IN", "LO_IP"], upper_top, PIN_PITCH, upper=["LO_QP", "LO_QN"])
     lo_y = y + 1.3
     lo_tap = lo_y + lo_finger_w + 0.6
     y = lo_tap + 0.44 + 0.8
@@ -342,12 +361,13 @@ def build():
     cap_y = load_y + load_finger + 0.58 + 1.2
 
     # mixer rows: LO units at half pitches, RF units at whole pitches, so their stubs interleave;
-    # dummies at both ends and between the halves
-    lo_units = [(index + 0.5) * pitch for index in range(-10, 10)]
-    rf_units = [index * pitch for index in range(-9, 10)]
-    lo_names = [None] + left_units + [None, None] + right_units + [None]
-    rf_names = [None] + left_units + [None] + right_units + [None]
+    # dummies at both ends, between the regions and on the axis
+    lo_units = [(index + 0.5) * pitch for index in range(-11, 11)]
+    rf_units = [index * pitch for index in range(-10, 11)]
+    lo_names = [None] + outer + [None] + inner + [None, None] + inner[::-1] + [None] + outer[::-1] + [None]
+    rf_names = [None] + outer + [None] + inner + [None] + inner[::-1] + [None] + outer[::-1] + [None]
     row_edges = []
+    placements = []
 
     def mixer_row(centres, names, row_y, tap_y, fingers, finger_w, length, gate_key, kind, gate_net, source_net):
         span = unit_width(fingers, length)
@@ -363,8 +383,7 @@ def build():
                 # Dummies get VSS stubs where a unit has its gate and source stubs, so the end
                 # units' stubs have a neighbour on both sides like the others.
                 x = snap(centre)
-                gate_floor = min(tracks.y[net] for net in tracks.members[gate_net])
-                rect("met1", x - 0.16, gate_floor - 0.2, x + 0.16, bar[1] + 0.1)
+                rect("met1", x - 0.16, tracks.floor[gate_net] + 0.15, x + 0.16, bar[1] + 0.1)
                 floor = tracks.floor[source_net]
                 rect("met3", x - STUB / 2, floor - 0.25, x + STUB / 2, row_y + 0.4)
                 via(x, floor, 2, 3)
@@ -375,6 +394,7 @@ def build():
                 named = [source if tag == "S" else drain for tag in nets]
                 strips, collectors, bar, _ = mos(left, row_y, fingers, finger_w, length, named, "bottom",
                                                  {source: "bottom", drain: "top"})
+                placements.append((f"{name[0]}.{kind.upper()}{name[1]}", centre, row_y + finger_w / 2))
                 tracks.stub(netmap[gate_key], centre, bar[1] + 0.1, layer="met1")
                 for net in (source, drain):
                     members, level = collectors[net]
@@ -393,35 +413,39 @@ def build():
     rect("lvtn", gate_left - 0.18, lo_y - 0.18, gate_right + 0.18, lo_y + lo_finger_w + 0.18)
     mixer_row(rf_units, rf_names, rf_y, rf_tap, rf_fingers, rf_finger_w, RF["l"], "gate_rf", "rf", "IF_IP", "sra_i")
 
-    # R_LO between the switch source tracks, with its heads under them; dummies at both ends
-    rlo_names = [None, ("swa_i", "swb_i"), ("swc_i", "swd_i"), None, ("swc_q", "swd_q"), ("swa_q", "swb_q"), None]
-    rlo_pitch = R_LO["w"] + RES_GAP
-    dummies = []
-    for index, nets in enumerate(rlo_names):
-        cx = (index - (len(rlo_names) - 1) / 2) * rlo_pitch
-        top_head, bottom_head = resistor(cx, rlo_y, R_LO["w"], R_LO["l"])
+    # R_LO one to a region, under an RF unit so that unit's drain stub passes over the body and
+    # no stub over a head; dummies on the other dummy columns. The right half is the mirror, so
+    # every LO_N head sits on the inner side.
+    rlo_places = [(-10, None), (-8, ("swa_i", "swb_i")), (-5, None), (-3, ("swa_q", "swb_q")), (0, None),
+                  (3, ("swd_q", "swc_q")), (5, None), (8, ("swd_i", "swc_i")), (10, None)]
+    sw_floor = tracks.floor["swa_i"]
+    for place, nets in rlo_places:
+        cx = place * pitch
+        heads = sorted(resistor(cx, rlo_y, R_LO["w"], R_LO["l"], horizontal=True))
         if nets is None:
-            rect("met1", top_head[0], bottom_head[1], top_head[2], top_head[3])
-            dummies.append((cx, rlo_y, top_head))
+            rect("met1", heads[0][0], heads[0][1], heads[1][2], heads[0][3])
+            rect("met1", cx - 0.16, heads[0][3] - 0.1, cx + 0.16, sw_floor + 0.16)
+            via(cx, sw_floor, 1, 2)
             continue
-        high, low = nets
-        rect("met1", top_head[0], top_head[1], top_head[2], max(tracks.y[net] for net in ("swa_i", "swc_i")) + 0.25)
-        rect("met1", bottom_head[0], min(tracks.y[net] for net in ("swb_i", "swd_i")) - 0.25, bottom_head[2], bottom_head[3])
-        for net in (high, low):
-            via(cx, tracks.y[net], 1, 2)
-            tracks.x[net].append(cx)
+        placements.append((f"{nets[0][-1].upper()}.RLO", cx, rlo_y))
+        for head, net in zip(heads, nets):
+            tracks.stub(net, (head[0] + head[2]) / 2, head[3] - 0.3, layer="met1")
 
-    # R_RF in one row, heads left and right; dummies at both ends
-    rrf_names = [None, "IA", "IC", "IB", "ID", None, "QD", "QB", "QC", "QA", None]
+    # R_RF in one row, heads left and right; I pairs outside, Q pairs inside, a dummy on every
+    # side of each pair
+    rrf_names = [None, "IA", "IC", None, "QA", "QC", None, "QD", "QB", None, "ID", "IB", None]
     rrf_pitch = R_RF["l"] + 2 * 2.08 + RES_GAP
+    sr_floor = tracks.floor["sra_i"]
     for index, name in enumerate(rrf_names):
         cx = (index - (len(rrf_names) - 1) / 2) * rrf_pitch
         first, second = resistor(cx, rrf_y, R_RF["w"], R_RF["l"], horizontal=True)
         heads = sorted((first, second))
         if name is None:
             rect("met1", heads[0][0], heads[0][1], heads[1][2], heads[0][3])
-            dummies.append((cx, rrf_y, heads[0]))
+            rect("met1", cx - 0.16, heads[0][3] - 0.1, cx + 0.16, sr_floor + 0.16)
+            via(cx, sr_floor, 1, 2)
             continue
+        placements.append((f"{name[0]}.RRF{name[1]}", cx, rrf_y))
         # the left half keeps its source head outside, the right half mirrors it
         source_head, tail_head = (heads[0], heads[1]) if cx < 0 else (heads[1], heads[0])
         x_source = (source_head[0] + source_head[2]) / 2
@@ -615,11 +639,12 @@ def build():
     rect("met2", -0.15, rise, 0.15, tracks.y["CAP_A"])
 
     # tracks, with P/N and I/Q groups drawn to one length
-    spans = tracks.draw(groups=[
-        (["TANK_P", "TANK_N"], []), (["LO_IP", "LO_IN"], ["LO_QP", "LO_QN"]), (["IF_IP", "IF_IN"], ["IF_QP", "IF_QN"]),
-        (["TAIL_I"], ["TAIL_Q"]), (["swa_i", "swb_i", "swc_i", "swd_i"], ["swa_q", "swb_q", "swc_q", "swd_q"]),
-        (sr_i, sr_q), (["a_p", "a_n", "b_p", "b_n"], []), (["CAP_A", "CAP_B"], []),
-    ])
+    spans = tracks.draw(
+        groups=[["TANK_P", "TANK_N"], ["a_p", "a_n", "b_p", "b_n"], ["CAP_A", "CAP_B"]],
+        stacks=[(["LO_IP", "LO_IN", "LO_QP", "LO_QN"], lo_units[-1]), (sw_i + sw_q, lo_units[-1]),
+                (["IF_IP", "IF_IN", "IF_QP", "IF_QN"], rf_units[-1]), (sr_i + sr_q, rf_units[-1]),
+                (["TAIL_I", "TAIL_Q"], 0)],
+    )
 
     # VSS spines on both sides, joined by the tap rows and the dummy resistors
     reach = max(b_centre + MIM_B["w"] / 2 + 0.2, *(abs(edge) for pair in row_edges for edge in pair),
@@ -635,28 +660,20 @@ def build():
     for sign in (-1, 1):
         edge = switch_right if sign > 0 else -switch_left
         rect("met1", sign * (edge - 0.1), switch_tap, sign * reach, switch_tap + 0.44)
-    for cx, cy, head in dummies:
-        # the middle dummies reach VSS through the strap between the halves
-        if abs(cx) < 0.01:
-            rect("via1", -0.075, cy - 0.075, 0.075, cy + 0.075)
-            continue
-        sign = 1 if cx > 0 else -1
-        edge = head[2] if sign > 0 else head[0]
-        rect("met1", edge - sign * 0.1, cy - 0.3, sign * reach, cy + 0.3)
 
-    # shield tracks, spine to spine, and a strap between the halves of each split group
+    # shield tracks, spine to spine
     for y in sorted(set(tracks.shields)):
         rect("met2", -reach - SPINE / 2 - 0.2, y - TRACK / 2, reach + SPINE / 2 + 0.2, y + TRACK / 2)
         for sign in (-1, 1):
             x = sign * (reach + SPINE / 2)
             rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    rect("met2", -TRACK / 2, min(split[0] for split in tracks.splits), TRACK / 2, max(split[1] for split in tracks.splits))
 
     # ports
     for net in ["LO_IP", "LO_IN", "LO_QP", "LO_QN", "IF_IP", "IF_IN", "IF_QP", "IF_QN",
                 "TANK_P", "TANK_N", "TAIL_I", "TAIL_Q", "CAP_A", "CAP_B"]:
         label(net, "met2", spans[net][0] + 0.2, tracks.y[net])
     label("VSS", "met1", -reach - SPINE / 2, top - 1.0)
+    return placements
 
 
 def main():
