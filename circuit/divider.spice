@@ -2,7 +2,9 @@
 .subckt divider CK_P CK_N DIV_CW DIV_CCW DIV_DC IF_IP IF_IN IF_QP IF_QN IB_DIV VDD VSS
 * Start-up: .nodeset or .ic master_p (x<inst>.master_p) a few 100 mV above master_n to leave the metastable point
 
-* tail mirrors, L 0.5 so the bias line charges within a few ns of the supply ramp
+* tail mirrors, L 0.5 for matching
+* The line holds about 1.5 pF of gate on the 100 uA pin. At ss_hot IB_DIV is still below 0.45 V
+* 1.5 ns after the supply ramp and reaches its final 0.86 V at about 9 ns, and every tail follows.
 XMB IB_DIV IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 100 uA diode, Vov about 0.2 V (hand calc, KP 270 uA/V2)
 XMTC clock_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 300 uA, 3 units
 XMTM master_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58  $ 250 uA
@@ -183,6 +185,9 @@ XMTBI filter_i_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 ad=13.92 a
 XMTBQ filter_q_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * Selector gates sit one replica Vgs plus 0.5 V above ground, so the selector tails keep their
 * headroom at ss_cold while the pairs stay out of triode with the lower output common mode.
+* The node sees about 13 kohm and the four 1 pF coupling caps, so a common-mode step from the
+* filter outputs takes tens of ns to leave the gates. The supply ramp makes one (1.49 V at
+* 5 ns against about 1.25 V settled, ss_hot), and the selector tails starve until it has gone.
 XRSBT VDD select_bias VSS sky130_fd_pr__res_high_po w=1 l=78.83  $ 26 kohm, about 25 uA
 XRSBB select_bias select_bias_d VSS sky130_fd_pr__res_high_po w=1 l=72.68  $ 24 kohm
 XMSB select_bias_d select_bias_d VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.38 ps=5.38  $ selector device at a tenth of its width
