@@ -105,8 +105,8 @@ XMWIDC select_i_dc DIV_DC select_i_tail VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 
 XMPIDC select_i_dc DIV_DC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks the DC pair off, since a floating source leaks a slow offset through the D pair
 * The DC pairs' gates follow DIV_DC. Tied to VDD they conducted from the parked source into the
 * IF pins in the 5:3 ratio and left 2 to 5 mV of offset in the running modes.
-XMIDC1 IF_IN DIV_DC select_i_dc VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ D ratio 5:3 gives 0.25 x 2 kohm x 500 uA, near 0.23 V or 0.65 of the running amplitude
-XMIDC2 IF_IP DIV_DC select_i_dc VSS sky130_fd_pr__nfet_01v8 W=9 L=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMIDC1 IF_IN DIV_DC select_i_dc VSS sky130_fd_pr__nfet_01v8 W=14.53 L=0.5 ad=4.21 as=4.21 pd=29.64 ps=29.64  $ split 14.53:9.47 puts band 2 0.8 dB above band 1 at tt and 0.8 dB below at ss_hot
+XMIDC2 IF_IP DIV_DC select_i_dc VSS sky130_fd_pr__nfet_01v8 W=9.47 L=0.5 ad=2.75 as=2.75 pd=19.52 ps=19.52
 XRIUP if_top IF_IP VSS sky130_fd_pr__res_high_po w=10 l=60.2  $ 2 kohm, w 10 for a 0.1% match
 XRIUN if_top IF_IN VSS sky130_fd_pr__res_high_po w=10 l=60.2
 
@@ -138,8 +138,8 @@ XRQSPARE21 select_q_spare21 select_q_spare2 VSS sky130_fd_pr__res_high_po w=10 l
 XRQSPARE22 select_q_spare22 select_q_spare2 VSS sky130_fd_pr__res_high_po w=10 l=11.0
 XMWQDC select_q_dc DIV_DC select_q_tail VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPQDC select_q_dc DIV_DC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks the DC pair off, since a floating source leaks a slow offset through the D pair
-XMQDC1 IF_QN DIV_DC select_q_dc VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ D ratio 5:3 gives 0.25 x 2 kohm x 500 uA, near 0.23 V or 0.65 of the running amplitude
-XMQDC2 IF_QP DIV_DC select_q_dc VSS sky130_fd_pr__nfet_01v8 W=9 L=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMQDC1 IF_QN DIV_DC select_q_dc VSS sky130_fd_pr__nfet_01v8 W=14.53 L=0.5 ad=4.21 as=4.21 pd=29.64 ps=29.64  $ split 14.53:9.47 puts band 2 0.8 dB above band 1 at tt and 0.8 dB below at ss_hot
+XMQDC2 IF_QP DIV_DC select_q_dc VSS sky130_fd_pr__nfet_01v8 W=9.47 L=0.5 ad=2.75 as=2.75 pd=19.52 ps=19.52
 XRQUP if_top IF_QP VSS sky130_fd_pr__res_high_po w=10 l=60.2  $ 2 kohm, w 10 for a 0.1% match
 XRQUN if_top IF_QN VSS sky130_fd_pr__res_high_po w=10 l=60.2
 * I filter stage
