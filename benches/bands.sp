@@ -29,12 +29,12 @@ IREFSET pref 0 pwl(0 0 2n 100u)
 XPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XPOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* band select: band 2 from reset until 12 ns for the start-up figure, then 1, 2 and 3, with
+* band select: band 2 from reset until 16 ns for the start-up figure, then 1, 2 and 3, with
 * BAND settled 1 ns before each HOP edge
 VRST rst_s 0 pwl(0 0 3n 0 3.05n {vdd})
-VB1 band1_s 0 pwl(0 0 19.5n 0 19.55n {vdd})
-VB0 band0_s 0 pwl(0 0 11n 0 11.05n {vdd} 19.5n {vdd} 19.55n 0 28n 0 28.05n {vdd})
-VHOP hop_s 0 pulse(0 {vdd} 12n 50p 50p 2n 8.5n)
+VB1 band1_s 0 pwl(0 0 23.5n 0 23.55n {vdd})
+VB0 band0_s 0 pwl(0 0 15n 0 15.05n {vdd} 23.5n {vdd} 23.55n 0 32n 0 32.05n {vdd})
+VHOP hop_s 0 pulse(0 {vdd} 16n 50p 50p 2n 8.5n)
 RRST rst_s rst_n 100
 RB1 band1_s band1 100
 RB0 band0_s band0 100
@@ -58,7 +58,7 @@ COUTN out_n 0 100f
 
 .control
 set num_threads=1
-tran 4p 37.3n 0 4p
+tran 4p 41.3n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata bands.txt v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n) v(vdd) i(vdd) v(iref)

@@ -31,16 +31,16 @@ XPOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=
 
 * band select: band 2 from reset, then 2-3-1-2-1-3-2 with every HOP edge 20 ps after a clock
 * edge; the trim bench takes every transition at five offsets on the mismatch draws. The BAND
-* and HOP lines are written by `python3 -m cicada.schedule 3,1,2,1,3,2 12 8 0 1`.
+* and HOP lines are written by `python3 -m cicada.schedule 3,1,2,1,3,2 16 8 0 1`.
 VRST rst_s 0 pwl(0 0 3n 0 3.05n {vdd})
-VB1 band1_s 0 pwl(0.00000n {vdd} 19.82833n {vdd} 19.87833n 0 28.35106n 0 28.40106n {vdd} 36.87379n
-+ {vdd} 36.92379n 0 45.39652n 0 45.44652n {vdd})
-VB0 band0_s 0 pwl(0.00000n 0 11.30561n 0 11.35561n {vdd} 28.35106n {vdd} 28.40106n 0 36.87379n 0
-+ 36.92379n {vdd} 53.91924n {vdd} 53.96924n 0)
-VHOP hop_s 0 pwl(0.00000n 0 12.30561n 0 12.35561n {vdd} 14.35561n {vdd} 14.40561n 0 20.82833n 0
-+ 20.87833n {vdd} 22.87833n {vdd} 22.92833n 0 29.35106n 0 29.40106n {vdd} 31.40106n {vdd} 31.45106n
-+ 0 37.87379n 0 37.92379n {vdd} 39.92379n {vdd} 39.97379n 0 46.39652n 0 46.44652n {vdd} 48.44652n
-+ {vdd} 48.49652n 0 54.91924n 0 54.96924n {vdd} 56.96924n {vdd} 57.01924n 0)
+VB1 band1_s 0 pwl(0.00000n {vdd} 23.61621n {vdd} 23.66621n 0 32.13894n 0 32.18894n {vdd} 40.66167n
++ {vdd} 40.71167n 0 49.18439n 0 49.23439n {vdd})
+VB0 band0_s 0 pwl(0.00000n 0 15.09348n 0 15.14348n {vdd} 32.13894n {vdd} 32.18894n 0 40.66167n 0
++ 40.71167n {vdd} 57.70712n {vdd} 57.75712n 0)
+VHOP hop_s 0 pwl(0.00000n 0 16.09348n 0 16.14348n {vdd} 18.14348n {vdd} 18.19348n 0 24.61621n 0
++ 24.66621n {vdd} 26.66621n {vdd} 26.71621n 0 33.13894n 0 33.18894n {vdd} 35.18894n {vdd} 35.23894n
++ 0 41.66167n 0 41.71167n {vdd} 43.71167n {vdd} 43.76167n 0 50.18439n 0 50.23439n {vdd} 52.23439n
++ {vdd} 52.28439n 0 58.70712n 0 58.75712n {vdd} 60.75712n {vdd} 60.80712n 0)
 RRST rst_s rst_n 100
 RB1 band1_s band1 100
 RB0 band0_s band0 100
@@ -64,7 +64,7 @@ COUTN out_n 0 100f
 
 .control
 set num_threads=1
-tran 4p 63.467n 0 4p
+tran 4p 67.255n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata hop.txt v(out_p) v(out_n) v(hop) v(band1) v(band0) v(xdut.div_cw) v(xdut.div_ccw) v(xdut.div_dc) v(xdut.cap_a) v(xdut.cap_b)

@@ -11,11 +11,11 @@ from cicada.waves import require_window, resample, run_post, window_samples
 
 # Band 2 is held from reset until the first HOP edge, then bands 1, 2 and 3 each get a window
 # 4.5 ns after their own HOP edge
-HOLD_END_S = 12e-9
+HOLD_END_S = 16e-9
 BANDS = (
-    (1, 3.432e9, 4.488e9, 16.5e-9),
-    (2, 3.960e9, None, 25.0e-9),
-    (3, 4.488e9, 3.432e9, 33.5e-9),
+    (1, 3.432e9, 4.488e9, 20.5e-9),
+    (2, 3.960e9, None, 29.0e-9),
+    (3, 4.488e9, 3.432e9, 37.5e-9),
 )
 SIGNALS = ("v(out_p)", "v(out_n)", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(vdd)", "i(vdd)", "v(iref)")
 

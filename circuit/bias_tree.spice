@@ -21,13 +21,16 @@ XTQ TAIL_Q tail_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=104 mult=104 ad
 XTOP TAIL_OP out_gate VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.25 nf=10 ad=8.7 as=10.44 pd=52.9 ps=62.6
 XTON TAIL_ON out_gate VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.25 nf=10 ad=8.7 as=10.44 pd=52.9 ps=62.6
 
-* 100 uA into the pfet side
-XNS pdiode IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 m=4 mult=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 400 uA into the pfet side, so its gate line settles within a nanosecond of IREF
+XNS pdiode IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 m=16 mult=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* pfet diode and the 100 uA outputs, 25 uA units of 5/0.25 (5 uA/um, Vsg near 0.9 V)
-XPD pdiode pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XPQ IB_QBUF pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XPV IB_DIV pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=4 mult=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* pfet diode and the quad_buffer and divider outputs, 25 uA units of 5/0.25 (5 uA/um, Vsg
+* near 0.9 V). 450 uA a pin brings each block's mirror line up by 5 ns at ss_hot, where 100 uA
+* took 9 ns, and the blocks' diodes are four times wider. quad_buffer gets 550 uA, which lifts
+* its tails 22 % for LO swing: band 1 at ss_hot gained 0.6 dB (396 to 426 mVpp at OUT).
+XPD pdiode pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=16 mult=16 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XPQ IB_QBUF pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=22 mult=22 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XPV IB_DIV pdiode VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=18 mult=18 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * local diode of the tail line, 1 mA = 40 units. The pfet mirror is trimmed to 33:8 because
 * its output sits 0.3 V further from VDD than its diode; at 40:8 the tails ran 20 % high.

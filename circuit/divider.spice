@@ -3,9 +3,9 @@
 * Start-up: .nodeset or .ic master_p (x<inst>.master_p) a few 100 mV above master_n to leave the metastable point
 
 * tail mirrors, L 0.5 for matching
-* The line holds about 1.5 pF of gate on the 100 uA pin. At ss_hot IB_DIV is still below 0.45 V
-* 1.5 ns after the supply ramp and reaches its final 0.86 V at about 9 ns, and every tail follows.
-XMB IB_DIV IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 100 uA diode, Vov about 0.2 V (hand calc, KP 270 uA/V2)
+* The line holds about 1.5 pF of gate. At 100 uA it took 9 ns to come up at ss_hot, and every
+* tail followed; the pin now carries 450 uA into a diode four times wider.
+XMB IB_DIV IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 450 uA diode, Vov about 0.2 V (hand calc, KP 270 uA/V2)
 XMTC clock_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 300 uA, 3 units
 XMTM master_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58  $ 250 uA
 XMTS slave_tail IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58  $ 250 uA

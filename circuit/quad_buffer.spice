@@ -3,7 +3,7 @@
 .subckt quad_buffer LOI_P LOI_N LOQ_P LOQ_N PH3 PH2 PH1 PH0 GN3 GN2 GN1 GN0 LO_IP LO_IN LO_QP LO_QN IB_QBUF VDD VSS
 
 * tail mirror reference
-xbias IB_QBUF IB_QBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12.5 uA/um at 100 uA, gm/ID 9 (tables: nfet L=0.5)
+xbias IB_QBUF IB_QBUF VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 17 uA/um at 550 uA, gm/ID 8 (tables: nfet L=0.5)
 xbias_decap IB_QBUF VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF against 2f tail ripple on the shared gate line, bottom plate on VSS
 
 * LO_Q = I + Q, fixed tails
