@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from cicada.bands import HOLD_END_S, SIGNALS
+from cicada.bands import SIGNALS
 from cicada.measure import WINDOW_S, carrier_report, settling
 from cicada.schedule import hop_offsets, segments, sources
 from cicada.waves import MeasurementError, read_wrdata
@@ -29,9 +29,13 @@ IMAGE_HZ = {1: 4.488e9, 2: None, 3: 3.432e9}
 # Odd draws hop 2-3-1-2, even draws 2-1-3-2: together they hold all six transitions
 ORDERS = ((1, 3, 2), (3, 1, 2))
 OFFSETS = 5
+FIRST_HOP_S = 8e-9
 SEGMENT_S = 8.5e-9
 WINDOW_DELAY_S = 4.5e-9
 TAIL_S = 0.1e-9
+
+# The divider's latches start off their metastable point
+NODESET = ".nodeset v(xdut.xdiv.master_p)=1.8 v(xdut.xdiv.master_n)=1.3"
 
 
 def plan(seed):
@@ -45,10 +49,10 @@ def plan(seed):
 
 def schedule_for(seed):
     order, offset = plan(seed)
-    first = segments(order, HOLD_END_S, SEGMENT_S, offset, 1.0)
+    first = segments(order, FIRST_HOP_S, SEGMENT_S, offset, 1.0)
     stop = first[-1].hop_s + WINDOW_DELAY_S + WINDOW_S + TAIL_S
     # The run goes a little past the last segment, so rounding of the stop time never cuts it
-    return segments(order, HOLD_END_S, SEGMENT_S, offset, stop), stop + TAIL_S
+    return segments(order, FIRST_HOP_S, SEGMENT_S, offset, stop), stop + TAIL_S
 
 
 def trim_pins(text, phase_code, gain_code):
@@ -61,6 +65,20 @@ def trim_pins(text, phase_code, gain_code):
             if count != 1:
                 raise MeasurementError(f"the bands deck has no single V{prefix}{bit} source")
     return text
+
+
+def steady_start(text):
+    """The deck with its supply and reference at their final values from t = 0.
+
+    The start-up from the ramp is the bands bench's figure; here the transient starts from the
+    operating point at full supply, so the hops can begin once the divider toggles.
+    """
+    for pattern, line in ((r"^VDD vdd 0 .*$", "VDD vdd 0 {vdd}"),
+                          (r"^IREFSET pref 0 .*$", "IREFSET pref 0 100u")):
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
+        if count != 1:
+            raise MeasurementError(f"the bands deck has no single line matching {pattern}")
+    return text.replace("\n.save ", "\n" + NODESET + "\n.save ", 1)
 
 
 def band_select(text, schedule, stop_s):
@@ -81,7 +99,7 @@ def run_deck(folder, phase_code, gain_code, schedule, stop_s):
     """Write and run the whole-circuit deck; returns (t, waves) of bands.txt."""
     with open(DECK) as handle:
         text = handle.read()
-    text = band_select(trim_pins(text, phase_code, gain_code), schedule, stop_s)
+    text = band_select(trim_pins(steady_start(text), phase_code, gain_code), schedule, stop_s)
     text = re.sub(r"^\.include circuit/", f".include {ROOT}/circuit/", text, flags=re.MULTILINE)
     title, body = text.split("\n", 1)
     deck = os.path.join(folder, "trim.sp")
@@ -98,7 +116,9 @@ def run_deck(folder, phase_code, gain_code, schedule, stop_s):
                                 stderr=subprocess.STDOUT).returncode
     with open(log) as handle:
         output = handle.read()
-    if status != 0 or re.search(r"^Error|no convergence|Timestep too small", output, re.MULTILINE | re.IGNORECASE):
+    # A failed operating point would quietly become a transient one, so any failed step fails
+    if status != 0 or re.search(r"^Error|no convergence|Timestep too small|stepping failed", output,
+                                re.MULTILINE | re.IGNORECASE):
         raise MeasurementError(f"ngspice failed at code ({phase_code}, {gain_code}); see {log}")
     return read_wrdata(os.path.join(folder, "bands.txt"), SIGNALS)
 

@@ -74,3 +74,14 @@ def test_band_select_rewrites_sources_and_run_length():
     assert f"tran 4p {stop * 1e9:.4f}n 0 4p" in text
     with pytest.raises(MeasurementError):
         band_select(deck.replace("VB0 band0_s 0 0\n", ""), schedule, stop)
+
+
+def test_steady_start_sets_supply_and_reference_and_starts_the_latch():
+    from cicada.trim import steady_start
+    deck = "VDD vdd 0 pwl(0 0 2n {vdd})\nIREFSET pref 0 pwl(0 0 2n 100u)\n\n.save v(out_p)\n"
+    text = steady_start(deck)
+    assert "VDD vdd 0 {vdd}" in text.splitlines()
+    assert "IREFSET pref 0 100u" in text.splitlines()
+    assert text.index(".nodeset") < text.index(".save")
+    with pytest.raises(MeasurementError):
+        steady_start(deck.replace("IREFSET", "IREF"))
