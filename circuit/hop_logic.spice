@@ -18,10 +18,11 @@ XFDC HOP BAND0 RST_N VSS VSS VDD VDD q_dc_n sky130_fd_sc_hd__dfrtp_1
 XFCA HOP next_cap_a_n RST_N VSS VSS VDD VDD q_cap_a_n sky130_fd_sc_hd__dfrtp_1
 XFCB HOP next_ccw_n RST_N VSS VSS VDD VDD q_cap_b_n sky130_fd_sc_hd__dfstp_1
 
-* drivers: divider steering gates are small, band switch gates are about 100 and 140 fF
-XBCW q_cw_n VSS VSS VDD VDD DIV_CW sky130_fd_sc_hd__inv_2
-XBCCW q_ccw_n VSS VSS VDD VDD DIV_CCW sky130_fd_sc_hd__inv_2
-XBDC q_dc_n VSS VSS VDD VDD DIV_DC sky130_fd_sc_hd__inv_2
+* Drivers. DIV_DC now also drives the DC pairs' gates (about 200 fF with the other lines'
+* switches), and with inv_2 the hops into band 2 took 4.3 ns at ss_hot against 2.1 ns with inv_8.
+XBCW q_cw_n VSS VSS VDD VDD DIV_CW sky130_fd_sc_hd__inv_8
+XBCCW q_ccw_n VSS VSS VDD VDD DIV_CCW sky130_fd_sc_hd__inv_8
+XBDC q_dc_n VSS VSS VDD VDD DIV_DC sky130_fd_sc_hd__inv_8
 XBCA q_cap_a_n VSS VSS VDD VDD CAP_A sky130_fd_sc_hd__inv_8
 XBCB q_cap_b_n VSS VSS VDD VDD CAP_B sky130_fd_sc_hd__inv_8
 .ends hop_logic
