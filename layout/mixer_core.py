@@ -10,16 +10,14 @@ RF = dict(w=48, l=0.15, nf=6)
 LO = dict(w=36, l=0.15, nf=6)
 R_RF = dict(w=20, l=1.0)
 R_LO = dict(w=5.73, l=0.55)
-MIM_FIXED = dict(w=6.32, l=6.32)
-MIM_A = dict(w=9.70, l=9.70)
-MIM_B = dict(w=12.53, l=12.53)
+MIM_FIXED = dict(w=6.28, l=6.28)
+MIM_A = dict(w=10.27, l=10.27)
+MIM_B = dict(w=12.54, l=12.54)
 SWITCH_A = dict(w=48, l=0.15, nf=8)
 SWITCH_B = dict(w=72, l=0.15, nf=12)
 PULL_DOWN = dict(w=1, l=0.15, nf=1)
 PLATE_A = dict(w=1, l=0.15, nf=1)
 PLATE_B = dict(w=1.5, l=0.15, nf=1)
-LOAD_R = dict(w=2, l=1.4)
-LOAD_P = dict(w=10, l=0.15, nf=2)
 UNITS = 2
 
 # Placement
@@ -355,10 +353,9 @@ def build():
     y = lo_tap + 0.44 + 0.8
     tank_pitch = TRACK_PITCH + 0.4
     y = tracks.group(["TANK_N", "TANK_P"], y, tank_pitch)
-    load_tap = y + TRACK / 2 + 0.6
-    load_y = load_tap + 0.44 + 0.4
-    load_finger = LOAD_P["w"] / LOAD_P["nf"]
-    cap_y = load_y + load_finger + 0.58 + 1.2
+    # Keep the caps 10 um above the tank shield, although nothing is drawn in between. At
+    # 2 um the ff_cold image came out 0.2 dB worse.
+    cap_y = y + TRACK / 2 + 10.22
 
     # mixer rows: LO units at half pitches, RF units at whole pitches, so their stubs interleave;
     # dummies at both ends, between the regions and on the axis
@@ -496,31 +493,6 @@ def build():
             via(x, tracks.y[bottom_net], 2, 3)
             tracks.x[bottom_net].append(x)
 
-    # band-3 load between the tank tracks and the caps: pfet on the axis in its own n-well,
-    # one resistor each side, outer heads over a whole RF pitch so their stubs miss the LO drains
-    load_width = unit_width(LOAD_P["nf"], LOAD_P["l"])
-    nets = ["l_p" if index % 2 == 0 else "l_n" for index in range(LOAD_P["nf"] + 1)]
-    strips, collectors, load_bar, _ = mos(-load_width / 2, load_y, LOAD_P["nf"], load_finger, LOAD_P["l"], nets, "top",
-                                          {"l_p": "bottom", "l_n": "top"}, implant="psdm")
-    tap_row(-load_width / 2, load_width / 2, load_tap, implant="nsdm")
-    for strip, net in zip(strips, nets):
-        if net == "l_p":
-            rect("met1", strip - 0.13, load_tap + 0.2, strip + 0.13, load_y + 0.1)
-    rect("nwell", -load_width / 2 - 0.18, load_tap - 0.18, load_width / 2 + 0.18, load_y + load_finger + 0.18)
-    load_cy = load_y + load_finger / 2
-    head_x = 3 * pitch
-    load_cx = head_x - (LOAD_R["l"] / 2 + 1.0)
-    for sign, tank, inner in ((-1, "TANK_P", "l_p"), (1, "TANK_N", "l_n")):
-        heads = sorted(resistor(sign * load_cx, load_cy, LOAD_R["w"], LOAD_R["l"], horizontal=True))
-        outer_head, inner_head = (heads[0], heads[1]) if sign < 0 else (heads[1], heads[0])
-        tracks.stub(tank, (outer_head[0] + outer_head[2]) / 2, outer_head[1] + 0.3, layer="met1")
-        x = (inner_head[0] + inner_head[2]) / 2
-        members, level = collectors[inner]
-        end = members[0] if sign < 0 else members[-1]
-        via(x, load_cy, 1, 2)
-        rect("met2", x - 0.19, min(load_cy, level) - 0.19, x + 0.19, max(load_cy, level) + 0.19)
-        rect("met2", min(x, end), level - 0.19, max(x, end), level + 0.19)
-
     # band switches above the caps, each split in two mirrored units, with their pull-downs
     top_cap = max(box[3] for box in caps.values())
     c0 = top_cap + 0.2 + 1.6
@@ -631,12 +603,6 @@ def build():
         via(tap_x, riser_y, 1, 4)
         plate = caps["a_p" if side < 0 else "a_n"]
         rect("met4", tap_x - 0.3, plate[3] - 0.5, tap_x + 0.3, riser_y + 0.2)
-
-    # load gate up the axis to CAP_A: met1 under the caps and bottom-plate tracks, met2 over the tap row
-    rise = switch_tap - 0.35
-    rect("met1", -0.16, load_bar[1], 0.16, rise + 0.16)
-    via(0, rise, 1, 2)
-    rect("met2", -0.15, rise, 0.15, tracks.y["CAP_A"])
 
     # tracks, with P/N and I/Q groups drawn to one length
     spans = tracks.draw(
