@@ -58,7 +58,7 @@ COUTN out_n 0 100f
 
 .control
 set num_threads=1
-tran 4p 41.3n 0 4p
+tran 5p 41.3n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata bands.txt v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n) v(vdd) i(vdd) v(iref)

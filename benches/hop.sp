@@ -64,7 +64,7 @@ COUTN out_n 0 100f
 
 .control
 set num_threads=1
-tran 4p 67.255n 0 4p
+tran 5p 67.255n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata hop.txt v(out_p) v(out_n) v(hop) v(band1) v(band0) v(xdut.div_cw) v(xdut.div_ccw) v(xdut.div_dc) v(xdut.cap_a) v(xdut.cap_b)

@@ -29,7 +29,10 @@ IMAGE_HZ = {1: 4.488e9, 2: None, 3: 3.432e9}
 # Odd draws hop 2-3-1-2, even draws 2-1-3-2: together they hold all six transitions
 ORDERS = ((1, 3, 2), (3, 1, 2))
 OFFSETS = 5
-FIRST_HOP_S = 8e-9
+# The divider's coupling capacitors start charged from the latches' state at the operating
+# point and take about 3 ns a time constant to let go; at 8 ns the first band's LO came through
+# at -21 dBc on one draw at ss_hot, at 14 ns it is under -40 dBc.
+FIRST_HOP_S = 14e-9
 SEGMENT_S = 8.5e-9
 WINDOW_DELAY_S = 4.5e-9
 TAIL_S = 0.1e-9

@@ -185,3 +185,63 @@ Trim run cut short by its own stop time
 The first trim run with hops failed its last window by 40 fs: the stop time was written with
 four decimals of a nanosecond and the last segment ended exactly there. The run now goes
 0.1 ns past the last segment.
+
+A band-1 boost of the tail current, then a band-3 load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+To bring the bands within 1.5 dB, band 3's tank Q was lowered by a switched load in band_bank
+(a pfet on CAP_A between two res_high_po across the tank), which put band 3 within 0.3 dB of
+band 1 at tt. It also let the IF third-harmonic product at 2376 MHz through: band 3's steady
+period ripple reached 1.04 % at ff_cold and the hop into band 3 took 6.27 ns there (hop bench).
+With the load taken out of the extracted netlist the same hop took 1.82 ns, so the load was
+removed and the band balance row stays open.
+
+Hops into band 2 took 4.3 ns at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Once the divider's DC pairs had their gates on DIV_DC, the inv_2 that drives DIV_DC also had to
+charge those gates (about 200 fF with the other switches), and the hops from bands 1 and 3 into
+band 2 took 4.36 and 4.29 ns at ss_hot. The divider's three mode lines are now driven by inv_8,
+which gave 2.08 and 3.03 ns. Stronger flops (the _2 cells) took 60 ps off the logic delay but
+left the settling unchanged, so they were not used.
+
+Bias lines of quad_buffer and the divider came up late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 100 uA into about 1.5 pF of mirror gates, IB_DIV reached its final level 9 ns after the
+supply ramp at ss_hot, and the pfet diode line that feeds it took a further 2 ns, so the divider
+started late and left its coupling capacitors charged. The pfet diode now carries 400 uA, the
+divider's pin 450 uA and quad_buffer's 550 uA into diodes four times wider (quad_buffer's tails
+run 22 % higher for LO swing). IB_DIV now settles by about 5 ns at ss_hot. The band-2 start-up
+figure still misses at ss_hot, because the divider's AC-coupled selector settles with a time
+constant near 3 ns after the latches start, which this session did not mend. The whole-circuit
+benches hold band 2 until 16 ns before the first hop, and the trim bench starts from the
+operating point at full supply.
+
+mixer_core drawn common-centroid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The core's own row (image under exact quadrature drive through 390 Ohm LO and 2 kOhm IF
+sources, at most -90 dBc) was met by a core split into an I half and a Q half drawn as mirror
+images (-101.6 dBc worst), but that puts the I and Q centroids about 30 um apart. Four
+common-centroid arrangements were drawn and extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrangement
+     - Core row, worst corner
+     - Why
+   * - I and Q units interleaved in one row, I tracks below Q tracks
+     - -48.7 dBc
+     - Only I stubs crossed Q tracks, so LO_I carried 18.5 fF against 17.3 fF on LO_Q.
+   * - One row mirrored with I and Q exchanged, twisted crossover at the axis
+     - -84.4 dBc
+     - About 0.05 fF of like-sign I-Q coupling stayed at the crossover and between neighbours.
+   * - Cross-coupled quad with a shielded crossing band
+     - -91.2 dBc
+     - Met the row, but put 49 fF on each IF pin and 52 to 57 fF on each LO pin, which took
+       band 1's output at ss_hot to 320 mVpp, below the 400 mVpp swing row.
+   * - I-Q-Q-I half-cores with full-width stacked tracks (kept)
+     - -84.2 dBc
+     - A stacked I track faces a different row beyond its shields than its Q partner.
+
+The I-Q-Q-I core is kept because it is common-centroid for every device and leaves the pins at
+about 21 fF. Its -84.2 dBc is 40 dB below the trimmed image that the specification asks, but
+it misses the project's own -90 dBc limit, which stays as it is, on the pending list.
