@@ -145,9 +145,11 @@ folders.
      - The bias lines settled with time constants near 10 ns (``nref``) and 4.7 ns (out_buffer's
        gates), so the benches measured a drifting circuit.
      - serious
-     - A 1 mA local diode on the tail line, native-follower pre-charge of every bias pin,
-       out_buffer biased by a compensated divider, and the divider's start-up (see the
-       closing results).
+     - A 1 mA local diode on the tail line, a 400 uA pfet diode line feeding 450 uA to the
+       divider and 550 uA to quad_buffer, native-follower pre-charge of every bias pin, and
+       out_buffer biased by a compensated divider. The divider's AC-coupled selector still
+       settles with a time constant near 3 ns after its latches start, so the start-up row is
+       open at the slow corners.
      - The own row startup (bands.startup_ns at most 8 ns, every corner); the divider bench's
        settle figures.
    * - 18
@@ -183,9 +185,10 @@ folders.
    * - 22
      - Band 1 sat 4.1 dB below band 2 at ss_hot and set the swing and the largest hop step.
      - serious
-     - A band-1 boost of the mixer tails was tried and lowered band 1 (failure notes). Band 3
-       gets a switched load in band_bank (a pfet and two res_high_po across the tank, on only
-       in band 3), and band 2's level is set by the divider's DC pair ratio.
+     - Not fixed. A band-1 boost of the mixer tails lowered band 1, and a switched band-3 load
+       brought band 3 down to band 1 but let the IF third-harmonic product through and slowed
+       the hop into band 3 to 6.3 ns at ff_cold, so both were taken out (failure notes). Band 2's
+       level is set by the divider's DC pair ratio. The row stays on the pending list.
      - The own row band_balance (tank amplitudes within 1.5 dB, every corner).
    * - 23
      - The MIM units were commented as 180 and 270 fF; the kit gives 214 and 320 fF.
@@ -197,7 +200,7 @@ folders.
      - The I path's offset at the RF port had a sigma of 3.3 to 3.8 mV; LO feedthrough reached
        -28.3 dBc on one draw at ss_hot.
      - serious against the spur margin
-     - The DC pairs' gates follow DIV_DC (they leaked 2 to 5 mV of systematic offset); see the
-       closing results for the divider's 20-draw figures.
+     - The DC pairs' gates follow DIV_DC (they leaked 2 to 5 mV of systematic offset), and the
+       divider's limiter and filter-stage offsets are kept off the RF port by AC coupling.
      - The trim bench's lo_feedthrough_dbc and the own row spur_margin (at most -29 dBc, 20
        draws, every corner).

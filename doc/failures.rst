@@ -245,3 +245,20 @@ common-centroid arrangements were drawn and extracted:
 The I-Q-Q-I core is kept because it is common-centroid for every device and leaves the pins at
 about 21 fF. Its -84.2 dBc is 40 dB below the trimmed image that the specification asks, but
 it misses the project's own -90 dBc limit, which stays as it is, on the pending list.
+
+The trim bench measured before the divider settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Started from the operating point at full supply with its first hop at 8 ns, the trim bench
+reported the LO at -21.2 dBc in the first band's window on draw 9 at ss_hot, and 21 of its 80
+runs missed the spur margin. The divider's coupling capacitors start with the latches' static
+state on them and let go with a time constant near 3 ns. With the first hop at 14 ns the same
+corner gives -41.7 dBc with no mismatch.
+
+Sign-off over its time budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the extracted core in every bench, the whole sign-off took 41.6 minutes on 8 cores, over
+the 35 minutes allowed, and most of it was the 80 trim runs. The trim bench now starts from the
+operating point, the divider deck steps at 8 ps and the whole-circuit decks at 5 ps. Each step
+was compared with the finer one: the divider's phase error moved by 0.002 deg and its offsets by
+0.04 mV at 8 ps against 4 ps; the trim bench's spurs by 0.1 dB and its hop times by 1 ps at 5 ps
+against 4 ps; and 4 ps had matched 2 ps within 0.1 dB on the bands bench.
