@@ -36,6 +36,8 @@ FIRST_HOP_S = 14e-9
 SEGMENT_S = 8.5e-9
 WINDOW_DELAY_S = 4.5e-9
 TAIL_S = 0.1e-9
+# 7 ps against 5 ps on 8 draws at ff_cold: spurs 0.1 dB lower, hop times within 1 ps, 20 % less CPU
+STEP_S = 7e-12
 
 # The divider's latches start off their metastable point
 NODESET = ".nodeset v(xdut.xdiv.master_p)=1.8 v(xdut.xdiv.master_n)=1.3"
@@ -91,7 +93,8 @@ def band_select(text, schedule, stop_s):
         text, count = re.subn(rf"^{name} .*$", line, text, flags=re.MULTILINE)
         if count != 1:
             raise MeasurementError(f"the bands deck has no single {name} source")
-    text, count = re.subn(r"^tran (\S+) \S+ 0 (\S+)$", rf"tran \g<1> {stop_s * 1e9:.4f}n 0 \g<2>", text,
+    step = f"{STEP_S * 1e12:.0f}p"
+    text, count = re.subn(r"^tran \S+ \S+ 0 \S+$", f"tran {step} {stop_s * 1e9:.4f}n 0 {step}", text,
                           flags=re.MULTILINE)
     if count != 1:
         raise MeasurementError("the bands deck has no single tran line")
