@@ -262,3 +262,41 @@ operating point, the divider deck steps at 8 ps and the whole-circuit decks at 5
 was compared with the finer one: the divider's phase error moved by 0.002 deg and its offsets by
 0.04 mV at 8 ps against 4 ps; the trim bench's spurs by 0.1 dB and its hop times by 1 ps at 5 ps
 against 4 ps; and 4 ps had matched 2 ps within 0.1 dB on the bands bench.
+That run still took 36.7 minutes in CI (2007 s for the sign-off of cicada_hop alone), so the
+trim bench now steps at 7 ps. On draws 1 to 8 at ff_cold its spurs came out 0.08 to 0.10 dB
+lower than at 5 ps and its hop times within 1 ps, for 20 % less CPU.
+
+
+Band 3 brought down by the selector's gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A third try at the band balance lowered band 3's IF instead of its tank. The clockwise selector
+pairs (band 3) were split 0.8 to 0.2 with the small part crossed, which gives 0.6 of the gain at
+the same tail current, so the IF common mode does not move at a hop. More degeneration was not
+used, because the selector tail is already in triode at ss_hot and twice the resistance moved
+the common mode by 0.1 V. The DC pairs became low-Vt, because the regular-Vt pair saturated only
+at ss_cold and put band 2 5 dB above band 1 there. The spread came to 1.34, 2.08, 0.75 and
+1.62 dB at tt, ss_cold, ss_hot and ff_cold (bands bench). But the selector's offset did not
+fall with its gain, so band 3's LO feedthrough rose by the 4 dB that its carrier fell: on the
+20 draws at ss_hot (trim bench) the worst spur went to -23.4 dBc, over the specification's
+-26 dBc, and the worst hop to 5.1 ns. The change was not taken. Band balance needs the divider's
+offset at the RF port brought down first, or a tank whose loss does not rise with frequency.
+
+Hops under mismatch
+~~~~~~~~~~~~~~~~~~~
+On the 20 draws (trim bench) the hops miss 3 ns in two ways. At ff_cold band 1's steady period
+ripple reaches about 1 % on some draws (draw 7 has cycles at -1.10 % and +0.82 % 6 ns after the
+hop), so the last unsettled cycle comes late in the segment. The ripple is the 5544 MHz product
+(LO plus three times the IF), -32 to -35 dBc at the output. At ff_cold the IF is 282 mV against
+171 mV at ss_hot (divider bench), and the RF halves switch it almost fully, so most of that
+product is made in the mixer and not in the divider's shaping. At ss_hot the nominal hop is
+already 3.03 ns, and the first hop after the operating point took 3.80 ns on draw 11 with the
+first hop at 14 ns against 2.75 ns with it at 20 ns, so the start-up drift is still in it.
+
+LO feedthrough through the selector's offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The worst spur at ss_hot is the LO itself, -26.9 dBc in band 3 on draw 11 (trim bench, first
+hop at 14 ns) and -27.4 dBc with the first hop at 20 ns, so it is steady and not left over from
+start-up. Each mode has its own selector pairs, so a draw can be clean in band 1 (-43.4 dBc) and
+not in band 3. The offset at the RF port is the pair's offset times the selector's gain, while
+the IF is smallest at ss_hot, so the ratio is worst there. It holds the specification's -26 dBc
+but not the project's -29 dBc margin.
