@@ -27,17 +27,16 @@ signoff: layout
 
 # crossed corners, outside CI: each block's shortest bench once at each corner of corners/crossed.toml
 CROSSED := ss_hot_lowrc ff_cold_highrc ff_hot_lowvdd tt_cold tt_hot
+JOBS ?= 8
 crossed: layout
-	mkdir -p build/crossed
+	rm -rf build/crossed && mkdir -p build/crossed
 	for corner in $(CROSSED); do \
 	  for bench in divider headroom bands; do \
-	    signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 \
-	      > build/crossed/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: failed" >> build/crossed/failed.log; \
+	    echo "signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossed/$$bench.$$corner > build/crossed/$$bench.$$corner.log 2>&1 || echo $$bench $$corner: non-zero exit, a missed row or a failed run >> build/crossed/exits.txt"; \
 	  done; \
-	  signoff sim corners/crossed_core.toml core --corner $$corner \
-	    > build/crossed/core.$$corner.log 2>&1 || echo "core $$corner: failed" >> build/crossed/failed.log; \
-	done
-	cat build/crossed/*.log
+	  echo "signoff sim corners/crossed_core.toml core --corner $$corner -j 1 --out build/crossed/core.$$corner > build/crossed/core.$$corner.log 2>&1 || echo core $$corner: non-zero exit, a missed row or a failed run >> build/crossed/exits.txt"; \
+	done | xargs -P $(JOBS) -I{} sh -c "{}"
+	grep -h "^row" build/crossed/*.log
 
 # drawn mixer core; GDS stays in build/
 layout: build/gds/mixer_core.gds

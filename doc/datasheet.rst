@@ -5,8 +5,9 @@ cicada-hop makes the three Band Group 1 carriers for a UWB ranging front end fro
 quadrature LO and a 1056 MHz clock. The clock is divided to 528 MHz in quadrature, and one
 single-sideband mixer adds or subtracts it from the LO. The divider's phase sequence selects the
 sideband, and its DC mode leaves the LO itself. A switched MIM bank retunes the mixer's LC load
-for each carrier, and a linear CML stage drives the output. Every figure here is from the
-transistor-level schematic in ngspice 45; the run that made it is named beside it.
+for each carrier, and a linear CML stage drives the output. Every figure here is from ngspice 45
+with mixer_core simulated from its C-only extraction and the other blocks from their
+schematics, unless a line says otherwise.
 
 Pins
 ----
@@ -85,9 +86,10 @@ have not been repeated in a signoff bench.
 Performance
 -----------
 
-All rows are from one ``signoff run`` of the schematic (benches bands, hop, divider and trim),
-VDD and temperature as in each corner: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
-(1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Mismatch figures are over the fixed draws 1 to 20.
+All rows are from one ``signoff run`` of commit 03870e8 (benches bands, hop, divider, trim and
+headroom), VDD and temperature as in each corner: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C),
+ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Mismatch figures are over the fixed draws 1
+to 20. The divider bench loads the divider with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -99,81 +101,121 @@ VDD and temperature as in each corner: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C
      - ff_cold
      - Limit
    * - Output swing, band 1 / 2 / 3 (mVpp)
-     - 985 / 1082 / 1173
-     - 903 / 1138 / 1168
-     - 537 / 820 / 739
-     - 1216 / 1110 / 1379
+     - 788 / 1038 / 1267
+     - 620 / 1087 / 1023
+     - 421 / 495 / 709
+     - 938 / 1177 / 1414
      - at least 400
    * - Tank amplitude, band 1 / 2 / 3 (mVpp differential)
-     - 956 / 1111 / 1253
-     - 774 / 1033 / 1100
-     - 494 / 790 / 728
-     - 1186 / 1125 / 1448
-     -
+     - 913 / 1199 / 1476
+     - 591 / 1049 / 983
+     - 440 / 521 / 756
+     - 1247 / 1554 / 1900
+     - spread at most 1.5 dB (own row)
    * - Supply power (mW)
-     - 30.7
-     - 27.0
-     - 28.7
-     - 32.5
+     - 39.23
+     - 29.37
+     - 35.05
+     - 41.86
      - at most 42 (tt)
-   * - Hop settling, worst of 12 hops (ns)
-     - 2.20
-     - 2.52
-     - 2.96
-     - 1.93
+   * - Start-up, band 2 within 0.1 dB of its level (ns)
+     - 9.93
+     - 9.08
+     - 11.38
+     - 8.39
+     - at most 8 (own row)
+   * - Hop settling, worst of 6 hops, nominal (ns)
+     - 2.56
+     - 3.04
+     - 3.04
+     - 2.28
      - at most 3
+   * - Hop settling, worst of the 20 draws (ns)
+     - 2.62
+     - 3.37
+     - 3.80
+     - 6.48
+     - at most 3 (own row)
    * - HOP to the last switch line at 50 % (ns)
      - 0.52
      - 0.76
-     - 0.72
+     - 0.73
      - 0.40
-     -
+     - 
    * - Steady period ripple, band 1 / 2 / 3 (%)
-     - 0.18 / 0.05 / 0.30
-     - 0.14 / 0.02 / 0.37
-     - 0.10 / 0.12 / 0.18
-     - 0.49 / 0.02 / 0.54
-     - budget 0.5
+     - 0.12 / 0.05 / 0.36
+     - 0.24 / 0.01 / 0.55
+     - 0.34 / 0.03 / 0.25
+     - 0.74 / 0.01 / 0.64
+     - at most 0.5 (own row)
    * - Divider quadrature error sigma, CW / CCW (deg)
-     - 0.50 / 0.53
-     - 0.53 / 0.54
-     - 0.54 / 0.55
-     - 0.48 / 0.52
+     - 0.43 / 0.44
+     - 0.46 / 0.47
+     - 0.45 / 0.47
+     - 0.42 / 0.42
      - at most 0.8
+   * - IF amplitude at the RF port over the 20 draws (mV)
+     - 202 to 263
+     - 146 to 215
+     - 154 to 188
+     - 237 to 335
+     - 
    * - IF third harmonic at the RF port, worst of 20 draws (dBc)
-     - -25.8
-     - -26.5
-     - -27.1
-     - -23.9
-     - budget -28
+     - -33.6
+     - -36.9
+     - -39.9
+     - -27.9
+     - at most -28 (own row)
    * - Highest other spur, worst of 20 draws (dBc)
-     - -34.1
-     - -29.3
-     - -28.3
-     - -26.4
+     - -35.6
+     - -28.2
+     - -26.9
+     - -31.7
      - at most -26
    * - LO feedthrough, worst of 20 draws (dBc)
-     - -34.1
-     - -29.3
-     - -28.3
-     - -35.0
+     - -35.6
+     - -28.2
+     - -26.9
+     - -36.3
      - -40 (stretch, tt)
    * - Untrimmed image at the output, worst of 20 draws (dBc)
-     - -39.2
-     - -37.9
-     - -36.8
-     - -39.6
-     -
+     - -46.6
+     - -44.8
+     - -45.9
+     - -43.7
+     - 
    * - Third carrier harmonic at the output, worst band (dBc)
-     - -38.5
-     - -37.4
-     - -41.8
-     - -33.6
-     - at most -26
+     - -46.5
+     - -50.9
+     - -44.0
+     - -37.3
+     - at most -26 (own row)
+   * - Largest rise of a line from TANK to OUT (dB)
+     - 0.27
+     - 0.91
+     - 0.10
+     - 15.31
+     - at most 1 (own row)
+   * - Mixer Vds - Vdsat, lowest instant (V)
+     - 0.136
+     - 0.151
+     - 0.082
+     - 0.147
+     - at least 0.05 (own row)
+   * - VDD less the IREF pin voltage (V)
+     - 0.997
+     - 0.864
+     - 0.906
+     - 1.083
+     - at least 0.35 (own row)
 
-The spur at ff_cold is the product at 2376 MHz in band 3 (LO less three times
-the IF), which comes from the IF's third harmonic. Every spur figure includes the whole 264 MHz
-grid up to 13.5 GHz apart from the carrier and the image.
+The worst spur at the slow corners is the LO itself, which comes through the divider selector's
+offset. At ff_cold the worst line in band 1 is the product at 5544 MHz (LO plus three times the
+IF), and in band 3 the output stage's own third harmonic. Every spur figure includes the whole
+264 MHz grid up to 13.5 GHz apart from the carrier and the image.
+
+mixer_core on its own (core bench, exact quadrature drive through 390 ohm LO and 2 kohm IF
+sources, band 1) gives an image of -86.7 dBc at tt and -84.2 dBc at ff_cold.
 
 Plots
 -----
@@ -182,14 +224,18 @@ The plots are made by ``doc/plots.py`` from the tt folders of the bands and hop 
 
 .. image:: plots/spectrum.png
 
-Output spectrum of the three bands at tt, each over one 3.788 ns window (bands bench).
+Output spectrum of the three bands at tt, each over one 3.788 ns window (bands bench, same run).
 
 .. image:: plots/hops.png
 
-Output and switch lines over the first six hops at tt (hop bench).
+Output and switch lines over the six hops at tt (hop bench, same run).
+
+.. image:: plots/mixer_core.png
+
+mixer_core as drawn by ``layout/mixer_core.py``.
 
 Not characterised yet
 ---------------------
 
-The trimmed image, the model's predictions and its phase-noise estimate, the extracted
-layout of the mixer core, and the logic's RTL are not built yet. See the pending list.
+The trimmed image, the model's predictions and its phase-noise estimate, and the logic's RTL
+are not built yet. See the pending list.

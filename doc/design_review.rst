@@ -125,7 +125,7 @@ folders.
      - out_buffer is a degenerated, linear stage, and the spur search covers every 264 MHz bin
        from 264 MHz to 13.5 GHz except the carrier and the image.
      - The project's own row out_harmonic (third carrier harmonic at the output at most
-       -26 dBc at every corner; -33.6 dBc at ff_cold), and the bands and trim benches
+       -26 dBc at every corner; -37.3 dBc at ff_cold), and the bands and trim benches
        (spur_dbc and its frequency).
    * - 15
      - Model agreement judged on a band that trims to a deep null needs about 0.01 deg of
@@ -147,9 +147,10 @@ folders.
      - serious
      - A 1 mA local diode on the tail line, a 400 uA pfet diode line feeding 450 uA to the
        divider and 550 uA to quad_buffer, native-follower pre-charge of every bias pin, and
-       out_buffer biased by a compensated divider. The divider's AC-coupled selector still
-       settles with a time constant near 3 ns after its latches start, so the start-up row is
-       open at the slow corners.
+       out_buffer biased by a compensated divider. Start-up still takes 8.4 to 11.4 ns, and the
+       row is open at every corner. The IF common mode settles last, and the pre-charge
+       followers never turn fully off. A sensed-follower repair met 8 ns at tt and ff_cold but
+       raised the cold corners' currents, so it was not taken (failure notes).
      - The own row startup (bands.startup_ns at most 8 ns, every corner); the divider bench's
        settle figures.
    * - 18
@@ -185,10 +186,11 @@ folders.
    * - 22
      - Band 1 sat 4.1 dB below band 2 at ss_hot and set the swing and the largest hop step.
      - serious
-     - Not fixed. A band-1 boost of the mixer tails lowered band 1, and a switched band-3 load
-       brought band 3 down to band 1 but let the IF third-harmonic product through and slowed
-       the hop into band 3 to 6.3 ns at ff_cold, so both were taken out (failure notes). Band 2's
-       level is set by the divider's DC pair ratio. The row stays on the pending list.
+     - Not fixed. A band-1 boost of the mixer tails lowered band 1. A switched band-3 load
+       let the IF third-harmonic product through and slowed the hop into band 3 to 6.3 ns at
+       ff_cold. A lower selector gain in band 3's mode met 0.75 to 2.08 dB but raised band 3's
+       LO feedthrough to -23.4 dBc at ss_hot. None was kept (failure notes), and the row
+       (3.77 to 5.07 dB) stays on the pending list.
      - The own row band_balance (tank amplitudes within 1.5 dB, every corner).
    * - 23
      - The MIM units were commented as 180 and 270 fF; the kit gives 214 and 320 fF.
@@ -202,5 +204,8 @@ folders.
      - serious against the spur margin
      - The DC pairs' gates follow DIV_DC (they leaked 2 to 5 mV of systematic offset), and the
        divider's limiter and filter-stage offsets are kept off the RF port by AC coupling.
+       The selector pairs' own offset remains: the LO still reaches -26.9 dBc in band 3 on
+       draw 11 at ss_hot, which holds the -26 dBc spur row but not the margin row, on the
+       pending list.
      - The trim bench's lo_feedthrough_dbc and the own row spur_margin (at most -29 dBc, 20
        draws, every corner).

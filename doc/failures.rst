@@ -300,3 +300,36 @@ start-up. Each mode has its own selector pairs, so a draw can be clean in band 1
 not in band 3. The offset at the RF port is the pair's offset times the selector's gain, while
 the IF is smallest at ss_hot, so the ratio is worst there. It holds the specification's -26 dBc
 but not the project's -29 dBc margin.
+
+Pre-charge followers that never let go
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A third try at the start-up row looked for the node that settles last. In band 2 the divider
+runs in DC mode with its selector pairs off, so the selector's gate bias plays no part. The last
+node is the IF common mode, about 1 ns behind the selector tail current, and that current waited
+for IB_DIV, which came up 2 to 3 ns after IREF. The native followers that pre-charge the bias
+lines took their reference from the pfet diode through 25 to 50 uA, so they rose after the lines
+did, and they never shut off: in probe decks at tt and ss_hot they carried about 30 % of the
+mixer tail line, and almost nothing at the cold corners.
+
+Each large line was given a sensor and a resistor that drive its follower during the ramp, and
+a detector on the pfet mirrors that turns the followers off once IREF has arrived, with the
+mirrors widened to keep the tt levels. Start-up came to 7.14 ns at tt, 6.29 ns at ff_cold,
+8.29 ns at ss_cold and 9.48 ns at ss_hot (bands bench). With the bias lines replaced by ideal
+sources that follow IREF, ss_hot still took 8.6 ns, because the bench's own IREF ramp settles to
+1 % only by 4 to 4.5 ns. The cold corners now ran at the tt currents instead of the lower ones
+that the leak had left them: ff_cold power rose from 41.9 to 44.2 mW, out_added at ss_cold from
+0.91 to 2.32 dB, and the divider's lowest tail voltage at ss_cold fell from 0.18 to 0.14 V. The
+change also moves every later mismatch draw, and it was not taken into this sign-off. The
+followers' leak stays in the circuit, so the mixer tail current at tt and ss_hot is set partly
+by them and not by IREF alone.
+
+Hop settling at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The locked hop row misses by 38 ps. In the hop bench at ss_hot four of the six hops end
+between 3.022 and 3.035 ns, and at ss_cold the hop from band 2 to band 1 ends at 3.038 ns. About
+0.6 to 0.76 ns of it is logic and switch-line delay. Three levers were tried. inv_8 drivers on
+the band switch lines took the worst hop at ss_hot from 2.95 to 2.66 ns on the first circuit,
+inv_8 drivers on the divider's mode lines brought the hops into band 2 from 4.3 to 3.0 ns, and
+the stronger _2 flops took 60 ps off the logic delay but left the settling as it was. The hop
+bench at ss_hot got 0.2 ns slower with the lower selector gain in band 3's mode (see the band
+balance note above). The row stays on the pending list with 3.038 ns.

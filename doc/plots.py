@@ -62,8 +62,8 @@ def main():
         print(__doc__, file=sys.stderr)
         return 2
     os.makedirs(HERE, exist_ok=True)
-    spectra(sys.argv[1], "schematic, tt")
-    hops(sys.argv[2], "schematic, tt")
+    spectra(sys.argv[1], "mixer_core extracted, tt")
+    hops(sys.argv[2], "mixer_core extracted, tt")
     return 0
 
 

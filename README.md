@@ -24,58 +24,95 @@ each carrier.
 
 ## Results
 
-All figures below are from the transistor-level schematic, simulated in ngspice 45 by the
-bench named in the table, at every corner of the locked limits (tt, ss_cold, ss_hot, ff_cold).
-Nothing here comes from an extracted layout or from the model yet: neither exists so far.
+mixer_core (the two Gilbert cells and the band bank) is drawn. Every whole-circuit bench
+(bands, hop, trim, headroom) simulates its C-only extraction, and the divider bench loads the
+divider with it too. The other blocks are simulated from their schematics. All figures below
+come from one `signoff run signoff/cicada_hop.toml` of commit 03870e8 in ngspice 45 (the commits
+after it change documents only), at the four locked corners (tt, ss_cold, ss_hot, ff_cold), with
+mismatch over the fixed draws 1 to 20 where a row says so. The core's own row comes from
+`signoff run signoff/mixer_core.toml` of the same circuit.
 
-| Row of the specification | Limit | Result | Where | Bench |
-|---|---|---|---|---|
-| Bands produced at their carrier | 3 | 3 | every corner | bands |
-| Differential output swing, worst band | at least 400 mVpp | 537 mVpp (985 at tt) | ss_hot, band 1 | bands |
-| Power from VDD | at most 42 mW | 30.7 mW | tt | bands |
-| Hop settling, worst of 12 hops | at most 3 ns | 2.96 ns (2.20 at tt) | ss_hot | hop |
-| Divider quadrature error, clockwise, sigma of 20 draws | at most 0.8 deg | 0.54 deg | ss_hot | divider |
-| Divider quadrature error, counter-clockwise, sigma of 20 draws | at most 0.8 deg | 0.55 deg | ss_hot | divider |
-| Highest other spur, worst of 20 draws | at most -26 dBc | -26.4 dBc (2376 MHz, band 3) | ff_cold | trim |
-| LO feedthrough, worst of 20 draws (stretch) | at most -40 dBc | -34.1 dBc, missed | tt | trim |
-| Image before trim, worst of 20 draws (model) | at most -38 dBc | not built: the model does not exist yet | | model |
-| Image after trim (transistors, extracted) | at most -42 dBc | not built: needs the model's code | | trim |
-| Model against transistors | at most 3 dB | not built | | trim |
-| Logic bench, reset test, slack and routing | | not built: no RTL yet | | logic, flow |
+| Row of the specification | Limit | Result | Where | Bench | Status |
+|---|---|---|---|---|---|
+| Bands produced at their carrier | 3 | 3 | every corner | bands | met |
+| Differential output swing, worst band | at least 400 mVpp | 421 mVpp (788 at tt) | ss_hot, band 1 | bands | met |
+| Power from VDD | at most 42 mW | 39.23 mW | tt | bands | met |
+| Hop settling, worst of 6 hops | at most 3 ns | 3.038 ns (2.561 at tt) | ss_cold | hop | missed |
+| Divider quadrature error, clockwise, sigma of 20 draws | at most 0.8 deg | 0.459 deg | ss_cold | divider | met |
+| Divider quadrature error, counter-clockwise, sigma of 20 draws | at most 0.8 deg | 0.473 deg | ss_cold | divider | met |
+| Highest other spur, worst of 20 draws | at most -26 dBc | -26.93 dBc (LO in band 3) | ss_hot, draw 11 | trim | met |
+| LO feedthrough, worst of 20 draws (stretch) | at most -40 dBc | -35.62 dBc | tt, draw 11 | trim | missed |
+| Image before trim, worst of 20 draws (model) | at most -38 dBc | not built | | model | open |
+| Image after trim (transistors, extracted) | at most -42 dBc | not built | | trim | open |
+| Model against transistors | at most 3 dB | not built | | trim | open |
+| Logic bench, reset test, slack and routing | | not built | | logic, flow | open |
 
-For reference, the untrimmed image that the trim bench measures on the transistors at code
-(8, 8) is -39.2 dBc at tt and -36.8 dBc at ss_hot (worst of 20 draws at the output), and the
-project's own row on the output's third carrier harmonic gives -33.6 dBc at ff_cold against
--26 dBc. All of it is from the `signoff run` of the commit that carries this table, on the
-schematic (no layout is drawn yet).
+The project's own rows guard the review's cases. All use the extracted core except
+divider_hd3, which comes from the divider bench.
 
-Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+| Own row | Limit | Result | Where | Bench | Status |
+|---|---|---|---|---|---|
+| Third carrier harmonic at the output | at most -26 dBc | -37.34 dBc | ff_cold | bands | met |
+| Mixer Vds - Vdsat, lowest instant | at least 0.05 V | 0.082 V | ss_hot | headroom | met |
+| VDD less the IREF pin voltage | at least 0.35 V | 0.864 V | ss_cold | bands | met |
+| Start-up, band 2 within 0.1 dB | at most 8 ns | 11.38 ns (8.39 to 11.38) | ss_hot | bands | missed |
+| Tank amplitude spread over the bands | at most 1.5 dB | 5.07 dB (3.77 to 5.07) | ss_cold | bands | missed |
+| Rise of any line from TANK to OUT | at most 1 dB | 15.31 dB (13464 MHz) | ff_cold, band 3 | bands | missed |
+| Steady period ripple, worst band | at most 0.5 % | 0.743 % | ff_cold, band 1 | hop | missed |
+| IF third harmonic at the RF port, worst of 20 draws | at most -28 dBc | -27.88 dBc | ff_cold, draw 15 | divider | missed |
+| Hop settling on the 20 draws, five HOP offsets | at most 3 ns | 6.478 ns (38 of 80 draws over) | ff_cold, draw 7 | trim | missed |
+| Highest other spur, 3 dB margin | at most -29 dBc | -26.93 dBc | ss_hot, draw 11 | trim | missed |
+| mixer_core image under exact quadrature drive | at most -90 dBc | -84.17 dBc | ff_cold | core | missed |
+
+For reference, the untrimmed image at the output on the 20 draws (trim bench, code 8 and 8) is
+at worst -46.6 dBc at tt and -43.7 dBc at ff_cold. mixer_core passes DRC in the kit's KLayout
+deck and in Magic, LVS in netgen and its extraction, and its layout fault fails LVS as it must.
+The failure notes in `doc/failures.rst` hold the attempts behind each miss.
+
+Each block's shortest bench was also run once at five crossed corners (ss at 85 C with
+resistors and capacitors low, ff at -40 C with them high, ff at 85 C and 1.71 V, tt at -40 C and
+at 85 C; `make crossed`, same commit). All three bands come out at each of them, the swing is
+469.8 mVpp or more and the divider's HD3 -32.4 dBc or lower. What misses there is on the pending
+list: mixer headroom 0.0395 V at ss_hot with low resistors and capacitors, power 42.38 and
+42.94 mW at the two hot corners, and the own rows that also miss at the locked corners.
+
+The sign-off took 15.2 minutes on 8 cores here (110.6 CPU minutes). By bench, the CPU was 71 min
+for the 80 trim runs (53 s each), 25 min for the 80 divider runs (19 s each), 9.2 min for the 4
+hop runs, 5.3 min for the 4 bands runs and 1.2 min for the 4 headroom runs. The fault rerun and
+mixer_core's checks add about 1.2 minutes.
+
+Everything not yet met or not yet built is in `signoff/pending`, which CI prints. Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on that list.
 
 ## Getting started
 
-The project needs ngspice, Magic, netgen and the SKY130 PDK under `$PDK_ROOT`, and `signoff`,
-the project's sign-off command, on the PATH. Only a last line of `SIGNOFF PASS` from `signoff run`
-is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+The project needs ngspice, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command, on the PATH. signoff is a needed tool: it runs the
+benches, DRC, LVS and extraction, and judges every row.
 
 ```
-make setup            # Python packages: numpy, pytest, matplotlib
-make typical test     # whole circuit at tt, bands 1, 2 and 3; then the tests
+make setup            # Python packages: numpy, pytest, matplotlib, gdstk
+make typical test     # draws mixer_core, runs the whole circuit at tt (bands 1, 2 and 3), then the tests
 ```
 
-`make typical` runs the `bands` bench at the typical corner and prints its figures (bands
-produced, output swing, power, each band's tank amplitude and highest spur). `make test` runs the
-measurement tests (`python3 -m pytest -q tests`). `make tables` rebuilds the gm/ID and delay
-tables in `build/tables`, `make hop`, `make divider` and `make trim` run the other benches at tt,
-and `make signoff` runs the whole sign-off, which is what CI does (`.ci/run`).
+`make typical` writes `build/gds/mixer_core.gds`, then runs the `bands` bench at the typical
+corner on the extracted core and prints its figures (bands produced, output swing, power, each
+band's tank amplitude and worst line, start-up). `make test` runs the measurement tests
+(`python3 -m pytest -q tests`). `make hop`, `make divider`, `make trim` and `make headroom` run
+the other benches at tt, `make core-signoff` checks the drawn core, `make crossed` runs the
+crossed corners, and `make signoff` runs the whole sign-off. CI (`.ci/run`) installs what it
+needs, runs the tests and signs off every configuration in `signoff/`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and `cicada_hop.spice`, the whole circuit |
-| `benches/` | ngspice testbenches: `bands`, `hop`, `divider` |
-| `cicada/` | measurement code (coherent DFT, settling, quadrature error) and the bench scripts |
+| `layout/` | `mixer_core.py`, the gdstk script that draws mixer_core, and its plot script |
+| `benches/` | ngspice testbenches: `bands`, `hop`, `divider` and the core's own deck |
+| `cicada/` | measurement code (coherent DFT, settling, quadrature error) and the command benches (trim, headroom) |
 | `sizing/` | the gm/ID and CML delay table generator |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `corners/` | the crossed corners, run outside CI |
 | `tests/` | measurement tests, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | datasheet, design review, design failures and the plot script |
+| `doc/` | datasheet, design review, design failures, plots and the plot script |
