@@ -28,7 +28,7 @@ mixer_core (the two Gilbert cells and the band bank) is drawn. Every whole-circu
 (bands, hop, trim, headroom) simulates its C-only extraction, and the divider bench loads the
 divider with it too. The other blocks are simulated from their schematics. All figures below
 come from one `signoff run signoff/cicada_hop.toml` of commit 03870e8 in ngspice 45 (the commits
-after it change documents only), at the four locked corners (tt, ss_cold, ss_hot, ff_cold), with
+after it change no circuit, bench or configuration), at the four locked corners (tt, ss_cold, ss_hot, ff_cold), with
 mismatch over the fixed draws 1 to 20 where a row says so. The core's own row comes from
 `signoff run signoff/mixer_core.toml` of the same circuit.
 
