@@ -264,7 +264,9 @@ was compared with the finer one: the divider's phase error moved by 0.002 deg an
 against 4 ps; and 4 ps had matched 2 ps within 0.1 dB on the bands bench.
 That run still took 36.7 minutes in CI (2007 s for the sign-off of cicada_hop alone), so the
 trim bench now steps at 7 ps. On draws 1 to 8 at ff_cold its spurs came out 0.08 to 0.10 dB
-lower than at 5 ps and its hop times within 1 ps, for 20 % less CPU.
+lower than at 5 ps and its hop times within 1 ps, for 20 % less CPU. The whole ``.ci/run`` of
+the commit with this step then took 14.2 minutes in a clean clone on this machine (8 cores),
+of which 12.5 minutes went to cicada_hop's benches and 1.3 minutes to its fault.
 
 
 Band 3 brought down by the selector's gain

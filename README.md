@@ -79,7 +79,8 @@ list: mixer headroom 0.0395 V at ss_hot with low resistors and capacitors, power
 The sign-off took 15.2 minutes on 8 cores here (110.6 CPU minutes). By bench, the CPU was 71 min
 for the 80 trim runs (53 s each), 25 min for the 80 divider runs (19 s each), 9.2 min for the 4
 hop runs, 5.3 min for the 4 bands runs and 1.2 min for the 4 headroom runs. The fault rerun and
-mixer_core's checks add about 1.2 minutes.
+mixer_core's checks add about 1.2 minutes. The whole `.ci/run` took 14.2 minutes in a clean clone
+here, with an empty HOME.
 
 Everything not yet met or not yet built is in `signoff/pending`, which CI prints. Only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on that list.
