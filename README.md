@@ -4,8 +4,9 @@ cicada-hop is a fast-hopping carrier generator for the ultra-wideband ranging fr
 presence and distance sensing chip, built at transistor level on SKY130. It divides a 1056 MHz
 clock into 528 MHz quadrature, mixes it with a 3960 MHz quadrature LO in one single-sideband
 mixer, and gives the three Band Group 1 carriers (3432, 3960 and 4488 MHz) on a differential
-output. A hop between carriers takes under 3 ns. The image sideband is held down by matching in
-the quadrature paths and by a phase and gain trim on the LO.
+output. A hop between carriers is to settle within 3 ns (2.56 ns at tt, 3.04 ns at the slow
+corners so far). The image sideband is held down by matching in the quadrature paths and by a
+phase and gain trim on the LO.
 
 ```
  LOI±, LOQ± ──► quad_buffer ──LO_I±, LO_Q±──► ┌────────── mixer_core ──────────┐
