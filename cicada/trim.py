@@ -36,7 +36,8 @@ FIRST_HOP_S = 14e-9
 SEGMENT_S = 8.5e-9
 WINDOW_DELAY_S = 4.5e-9
 TAIL_S = 0.1e-9
-# 7 ps against 5 ps on 8 draws at ff_cold: spurs 0.1 dB lower, hop times within 1 ps, 20 % less CPU
+# 7 ps against 5 ps: spurs within 0.2 dB (ff_cold draws 1 to 8, ss_hot draw 11), hop times
+# within 1 ps, 20 % less CPU
 STEP_S = 7e-12
 
 # The divider's latches start off their metastable point

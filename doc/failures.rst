@@ -210,8 +210,9 @@ supply ramp at ss_hot, and the pfet diode line that feeds it took a further 2 ns
 started late and left its coupling capacitors charged. The pfet diode now carries 400 uA, the
 divider's pin 450 uA and quad_buffer's 550 uA into diodes four times wider (quad_buffer's tails
 run 22 % higher for LO swing). IB_DIV now settles by about 5 ns at ss_hot. The band-2 start-up
-figure still misses at ss_hot, because the divider's AC-coupled selector settles with a time
-constant near 3 ns after the latches start, which this session did not mend. The whole-circuit
+figure still misses at ss_hot. The divider's AC-coupled selector was first taken for the slow
+part, but band 2 runs with the selector pairs off, and the note on the pre-charge followers
+below finds the IF common mode settling last. The whole-circuit
 benches hold band 2 until 16 ns before the first hop, and the trim bench starts from the
 operating point at full supply.
 
@@ -264,7 +265,9 @@ was compared with the finer one: the divider's phase error moved by 0.002 deg an
 against 4 ps; and 4 ps had matched 2 ps within 0.1 dB on the bands bench.
 That run still took 36.7 minutes in CI (2007 s for the sign-off of cicada_hop alone), so the
 trim bench now steps at 7 ps. On draws 1 to 8 at ff_cold its spurs came out 0.08 to 0.10 dB
-lower than at 5 ps and its hop times within 1 ps, for 20 % less CPU. The whole ``.ci/run`` of
+lower than at 5 ps and its hop times within 1 ps, for 20 % less CPU. At ss_hot the worst draw
+(11) gave -26.93 dBc at 7 ps against -27.11 dBc at 5 ps in the earlier CI run of the same
+circuit, 0.18 dB higher. The whole ``.ci/run`` of
 the commit with this step then took 14.2 minutes in a clean clone on this machine (8 cores),
 of which 12.5 minutes went to cicada_hop's benches and 1.3 minutes to its fault.
 
