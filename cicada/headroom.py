@@ -7,11 +7,11 @@ extracted, by the port on their gate, so the same script serves both.
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
+from cicada import spice
 from cicada.divider import WINDOWS
 from cicada.measure import WINDOW_S
 from cicada.waves import MeasurementError, read_wrdata
@@ -175,16 +175,7 @@ def run(folder):
     deck = os.path.join(folder, "headroom.sp")
     with open(deck, "w") as handle:
         handle.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    log = os.path.join(folder, "headroom.log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        output = handle.read()
-    if status != 0 or re.search(r"^Error|no convergence|Timestep too small", output, re.MULTILINE | re.IGNORECASE):
-        raise MeasurementError(f"ngspice failed; see {log}")
+    spice.execute(folder, "headroom", deck)
     t, waves = read_wrdata(os.path.join(folder, "headroom.txt"), names)
     return figures(t, waves, rf, switches)
 
@@ -221,13 +212,8 @@ def figures(t, waves, rf, switches):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
-        print("headroom: run by signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST",
-              file=sys.stderr)
-        return 2
     try:
-        results = run(folder)
+        results = run(spice.environment())
     except (MeasurementError, OSError, KeyError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1

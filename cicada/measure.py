@@ -51,12 +51,15 @@ def _dbc(amplitude, reference):
     return 20.0 * math.log10(max(abs(amplitude), _FLOOR * abs(reference)) / abs(reference))
 
 
-def spectrum(t, v, t0, periods=1):
+def spectrum(t, v, t0, periods=1, window="rect"):
     """Coherent DFT of v over periods x 3.788 ns from t0.
 
     Returns (frequencies in Hz, complex amplitudes in V) for bins 0 to MAX_BIN x 264 MHz.
     A bin holds the sine's peak amplitude and its cosine phase at t0, so
     A*cos(2*pi*f*(t - t0) + phi) reads A*exp(1j*phi). Bin 0 holds the mean.
+
+    window "hann" reads a grid tone at the same amplitude (phase inverted) but spreads it over
+    its two neighbouring bins, and keeps a decaying tone's skirt out of bins two or more away.
     """
     periods = _periods(periods)
     t = np.asarray(t, dtype=float)
@@ -67,6 +70,10 @@ def spectrum(t, v, t0, periods=1):
 
     points = periods * SAMPLES_PER_WINDOW
     samples = resample(t, v, t0, span, points)
+    if window == "hann":
+        samples = samples * (1.0 - np.cos(2.0 * np.pi * np.arange(points) / points))
+    elif window != "rect":
+        raise MeasurementError(f"no window {window!r}")
     amplitudes = np.fft.rfft(samples)[: MAX_BIN * periods + 1 : periods] * (2.0 / points)
     amplitudes[0] /= 2.0
     frequencies = np.arange(MAX_BIN + 1) * GRID_HZ
@@ -100,12 +107,18 @@ def carrier_report(t, vp, vn, t0, carrier_hz, image_hz=None, lo_hz=3.96e9, spur_
     if abs(carrier) == 0.0:
         raise MeasurementError(f"no carrier at {carrier_hz / 1e6:.0f} MHz")
 
+    # The image is read through a Hann window. The window starts 4.5 ns after a hop, while the
+    # LO feedthrough is still drifting two bins away, and a rectangular window let that drift
+    # move a -57 dBc image by 5 dB from one 0.25 ns shift of the window to the next.
     image_dbc = None
     excluded = {carrier_index}
     if image_hz is not None:
         image_index = _grid_index(image_hz)
+        if abs(image_index - carrier_index) < 2:
+            raise MeasurementError("the image must lie two or more bins from the carrier")
         excluded.add(image_index)
-        image_dbc = _dbc(amplitudes[image_index], carrier)
+        _, smooth = spectrum(t, vdiff, t0, periods, "hann")
+        image_dbc = _dbc(smooth[image_index], smooth[carrier_index])
 
     lo_index = _grid_index(lo_hz)
     lo_dbc = None if lo_index == carrier_index else _dbc(amplitudes[lo_index], carrier)

@@ -4,6 +4,7 @@ import math
 import sys
 from dataclasses import dataclass
 
+from cicada.measure import WINDOW_S
 from cicada.waves import MeasurementError
 
 CLOCK_HZ = 1.056e9
@@ -92,6 +93,56 @@ def sources(schedule, high="{vdd}"):
         f"VB0 band0_s 0 {_pwl(bit_points[1])}",
         f"VHOP hop_s 0 {_pwl(hop_points)}",
     ]
+
+
+# Odd draws hop 2-3-1-2, even draws 2-1-3-2: together they hold all six transitions
+ORDERS = ((1, 3, 2), (3, 1, 2))
+OFFSETS = 5
+# The divider's coupling capacitors start charged from the latches' state at the operating
+# point and take about 3 ns a time constant to let go; at 8 ns the first band's LO came through
+# at -21 dBc on one draw at ss_hot, at 14 ns it is under -40 dBc.
+FIRST_HOP_S = 14e-9
+SEGMENT_S = 8.5e-9
+WINDOW_DELAY_S = 4.5e-9
+TAIL_S = 0.1e-9
+
+
+def plan(seed):
+    """(band order, HOP offset in s) for a draw of the trim and model benches; seeds start at 1."""
+    if seed < 1:
+        raise MeasurementError(f"seed {seed} is not a draw number")
+    order = ORDERS[seed % 2]
+    offset = hop_offsets(OFFSETS)[((seed - 1) // 2) % OFFSETS]
+    return order, offset
+
+
+def schedule_for(seed):
+    order, offset = plan(seed)
+    first = segments(order, FIRST_HOP_S, SEGMENT_S, offset, 1.0)
+    stop = first[-1].hop_s + WINDOW_DELAY_S + WINDOW_S + TAIL_S
+    # The run goes a little past the last segment, so rounding of the stop time never cuts it
+    return segments(order, FIRST_HOP_S, SEGMENT_S, offset, stop), stop + TAIL_S
+
+
+# hop_logic's lines for each band: (DIV_CW, DIV_CCW, DIV_DC, CAP_A, CAP_B)
+MODE_LINES = {1: (0, 1, 0, 1, 1), 2: (0, 0, 1, 1, 0), 3: (1, 0, 0, 0, 0)}
+MODE_NAMES = ("VCW cw_s", "VCCW ccw_s", "VDC dc_s", "VCA ca_s", "VCB cb_s")
+# HOP to the switch lines through hop_logic, as the hop bench measures it at tt
+LOGIC_DELAY_S = 0.5e-9
+
+
+def mode_sources(schedule, high="{vdd}"):
+    """SPICE lines for the divider-mode and bank lines as hop_logic drives them, from reset (band 2)."""
+    points = [[(0.0, high if level else "0")] for level in MODE_LINES[2]]
+    levels = list(MODE_LINES[2])
+    for segment in schedule:
+        change = segment.hop_s + LOGIC_DELAY_S - EDGE_S / 2
+        for index, wanted in enumerate(MODE_LINES[segment.band]):
+            if wanted != levels[index]:
+                old, new = (high, "0") if levels[index] else ("0", high)
+                points[index].extend([(change, old), (change + EDGE_S, new)])
+                levels[index] = wanted
+    return [f"{name} 0 {_pwl(line)}" for name, line in zip(MODE_NAMES, points)]
 
 
 def deck_lines(bands, first_hop_s, segment_s, offset_s, width=100):

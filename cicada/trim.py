@@ -1,64 +1,33 @@
-"""The trim bench: the whole circuit on one mismatch draw at a trim code, hopping through every band.
+"""The trim bench: the model's one code for both bands, then the whole circuit at that code on the same draw.
 
 Each draw hops from band 2 through the other two bands and back, in one of two orders, with
 HOP placed at one of five offsets across the IF period. Over the 20 draws every one of the six
-transitions meets every offset twice, so the same runs that give the spurs also give the hop
-settling under mismatch. For now the code is the untrimmed (8, 8): the model's one-code search
-is not built yet, so this bench prints no image_dbc or agreement_db.
+transitions meets every offset twice, so the same runs that give the image and the spurs also
+give the hop settling under mismatch.
 """
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
+from cicada import model, spice
 from cicada.bands import SIGNALS
 from cicada.measure import WINDOW_S, carrier_report, settling
-from cicada.schedule import hop_offsets, segments, sources
+from cicada.schedule import WINDOW_DELAY_S, TAIL_S, plan, schedule_for, sources
 from cicada.waves import MeasurementError, read_wrdata
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECK = os.path.join(ROOT, "benches", "bands.sp")
-UNTRIMMED = (8, 8)
 
 CARRIER_HZ = {1: 3.432e9, 2: 3.960e9, 3: 4.488e9}
 IMAGE_HZ = {1: 4.488e9, 2: None, 3: 3.432e9}
 
-# Odd draws hop 2-3-1-2, even draws 2-1-3-2: together they hold all six transitions
-ORDERS = ((1, 3, 2), (3, 1, 2))
-OFFSETS = 5
-# The divider's coupling capacitors start charged from the latches' state at the operating
-# point and take about 3 ns a time constant to let go; at 8 ns the first band's LO came through
-# at -21 dBc on one draw at ss_hot, at 14 ns it is under -40 dBc.
-FIRST_HOP_S = 14e-9
-SEGMENT_S = 8.5e-9
-WINDOW_DELAY_S = 4.5e-9
-TAIL_S = 0.1e-9
 # 7 ps against 5 ps: spurs within 0.2 dB (ff_cold draws 1 to 8, ss_hot draw 11), hop times
 # within 1 ps, 20 % less CPU
 STEP_S = 7e-12
 
 # The divider's latches start off their metastable point
 NODESET = ".nodeset v(xdut.xdiv.master_p)=1.8 v(xdut.xdiv.master_n)=1.3"
-
-
-def plan(seed):
-    """(band order, HOP offset in s) for a draw; seeds start at 1."""
-    if seed < 1:
-        raise MeasurementError(f"seed {seed} is not a draw number")
-    order = ORDERS[seed % 2]
-    offset = hop_offsets(OFFSETS)[((seed - 1) // 2) % OFFSETS]
-    return order, offset
-
-
-def schedule_for(seed):
-    order, offset = plan(seed)
-    first = segments(order, FIRST_HOP_S, SEGMENT_S, offset, 1.0)
-    stop = first[-1].hop_s + WINDOW_DELAY_S + WINDOW_S + TAIL_S
-    # The run goes a little past the last segment, so rounding of the stop time never cuts it
-    return segments(order, FIRST_HOP_S, SEGMENT_S, offset, stop), stop + TAIL_S
 
 
 def trim_pins(text, phase_code, gain_code):
@@ -104,29 +73,8 @@ def band_select(text, schedule, stop_s):
 
 def run_deck(folder, phase_code, gain_code, schedule, stop_s):
     """Write and run the whole-circuit deck; returns (t, waves) of bands.txt."""
-    with open(DECK) as handle:
-        text = handle.read()
-    text = band_select(trim_pins(steady_start(text), phase_code, gain_code), schedule, stop_s)
-    text = re.sub(r"^\.include circuit/", f".include {ROOT}/circuit/", text, flags=re.MULTILINE)
-    title, body = text.split("\n", 1)
-    deck = os.path.join(folder, "trim.sp")
-    with open(deck, "w") as handle:
-        handle.write(f"{title} (trim code {phase_code}, {gain_code})\n")
-        handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
-        handle.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
-        handle.write(body)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    log = os.path.join(folder, "trim.log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        output = handle.read()
-    # A failed operating point would quietly become a transient one, so any failed step fails
-    if status != 0 or re.search(r"^Error|no convergence|Timestep too small|stepping failed", output,
-                                re.MULTILINE | re.IGNORECASE):
-        raise MeasurementError(f"ngspice failed at code ({phase_code}, {gain_code}); see {log}")
+    text = band_select(trim_pins(steady_start(spice.deck_text("bands.sp")), phase_code, gain_code), schedule, stop_s)
+    spice.run(folder, "trim", text, f" (trim code {phase_code}, {gain_code})")
     return read_wrdata(os.path.join(folder, "bands.txt"), SIGNALS)
 
 
@@ -151,19 +99,30 @@ def figures(t, waves, schedule):
     return results
 
 
-def print_figures(results, seed):
+def print_figures(results, seed, prediction):
     order, offset = plan(seed)
-    sidebands = [entry for entry in results if entry["out"].image_dbc is not None]
+    sidebands = {entry["band"]: entry for entry in results if entry["out"].image_dbc is not None}
     print(f"spur_dbc = {max(entry['out'].spur_dbc for entry in results):.2f}")
-    print(f"lo_feedthrough_dbc = {max(entry['out'].lo_feedthrough_dbc for entry in sidebands):.2f}")
-    print(f"image_untrimmed_out_dbc = {max(entry['out'].image_dbc for entry in sidebands):.2f}")
-    print(f"image_untrimmed_tank_dbc = {max(entry['tank'].image_dbc for entry in sidebands):.2f}")
+    print(f"lo_feedthrough_dbc = {max(entry['out'].lo_feedthrough_dbc for entry in sidebands.values()):.2f}")
+
+    # Model against transistors in the band whose transistor image is the worse one
+    worse = max(sidebands, key=lambda band: sidebands[band]["out"].image_dbc)
+    print(f"image_dbc = {sidebands[worse]['out'].image_dbc:.2f}")
+    print(f"image_tank_dbc = {max(entry['tank'].image_dbc for entry in sidebands.values()):.2f}")
+    print(f"agreement_db = {abs(prediction.trimmed[worse] - sidebands[worse]['out'].image_dbc):.2f}")
+    print(f"agreement_band = {worse}")
+    print(f"code_ph = {prediction.code[0]}")
+    print(f"code_gn = {prediction.code[1]}")
+    print(f"model_image_dbc = {max(prediction.trimmed.values()):.2f}")
+    print(f"model_untrimmed_dbc = {max(prediction.untrimmed.values()):.2f}")
+    for band in sorted(sidebands):
+        print(f"image_band{band}_dbc = {sidebands[band]['out'].image_dbc:.2f}")
+        print(f"image_tank_band{band}_dbc = {sidebands[band]['tank'].image_dbc:.2f}")
+        print(f"model_image_band{band}_dbc = {prediction.trimmed[band]:.2f}")
     for entry in results:
         band = entry["band"]
         print(f"spur_band{band}_dbc = {entry['out'].spur_dbc:.2f}")
         print(f"spur_band{band}_mhz = {entry['out'].spur_hz / 1e6:.0f}")
-        if entry["out"].image_dbc is not None:
-            print(f"image_untrimmed_band{band}_dbc = {entry['out'].image_dbc:.2f}")
         label = f"hop_{entry['from']}to{band}"
         print(f"{label}_ns = {entry['settling'].time_s * 1e9:.3f}")
         print(f"{label}_settled = {int(entry['settling'].settled)}")
@@ -173,22 +132,20 @@ def print_figures(results, seed):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED")
-    if not folder or any(name not in os.environ for name in needed):
-        print("trim: run by signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and "
-              "SIGNOFF_SEED", file=sys.stderr)
-        return 2
     try:
+        folder = spice.environment()
+        if "SIGNOFF_SEED" not in os.environ:
+            raise MeasurementError("run by signoff, which sets SIGNOFF_SEED")
         # A nominal run has no draw number and takes the first draw's schedule
         seed = int(os.environ["SIGNOFF_SEED"] or 1)
         schedule, stop = schedule_for(seed)
-        t, waves = run_deck(folder, *UNTRIMMED, schedule, stop)
+        prediction = model.predict(model.run_blocks(folder, seed))
+        t, waves = run_deck(folder, *prediction.code, schedule, stop)
         results = figures(t, waves, schedule)
     except (MeasurementError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    print_figures(results, seed)
+    print_figures(results, seed, prediction)
     return 0
 
 

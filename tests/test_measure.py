@@ -485,3 +485,21 @@ def test_worst_in_both_orders(values, key, expected):
 def test_worst_refuses_missing_values(values):
     with pytest.raises(MeasurementError):
         worst(values)
+
+
+# A decaying LO line two bins from the image, as after a hop: the image still reads true
+def test_image_ignores_a_decaying_line_two_bins_away():
+    t = np.arange(0, 8e-9, 0.5e-12)
+    carrier, image = 0.3, 0.3 * 10 ** (-57 / 20)
+    drift = 0.3 * 10 ** (-38 / 20) * np.exp(-t / 3e-9)
+    vdiff = (carrier * np.cos(2 * np.pi * 4.488e9 * t) + image * np.cos(2 * np.pi * 3.432e9 * t + 1.0)
+             + drift * np.cos(2 * np.pi * 3.96e9 * t))
+    for t0 in (0.5e-9, 1.0e-9, 2.0e-9):
+        report = carrier_report(t, vdiff, np.zeros_like(t), t0, 4.488e9, 3.432e9)
+        assert report.image_dbc == pytest.approx(-57.0, abs=1.0)
+
+
+def test_unknown_window_is_an_error():
+    t = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        spectrum(t, np.sin(2 * np.pi * 528e6 * t), 0.0, window="flat")
