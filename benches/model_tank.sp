@@ -17,6 +17,9 @@ CW_IFIP if_ip 0 15f
 CW_IFIN if_in 0 15f
 CW_IFQP if_qp 0 15f
 CW_IFQN if_qn 0 15f
+CW_DIVCW div_cw 0 10f
+CW_DIVCCW div_ccw 0 10f
+CW_DIVDC div_dc 0 10f
 * output load
 COUTP out_p 0 100f
 COUTN out_n 0 100f
@@ -26,13 +29,19 @@ VDD vdd 0 {vdd}
 * latch start-up off the metastable point
 .nodeset v(xdiv.master_p)=1.8 v(xdiv.master_n)=1.3
 
-* LO and clock at their common mode: the switches sit balanced
-VLOIP loi_p 0 1.2
-VLOIN loi_n 0 1.2
-VLOQP loq_p 0 1.2
-VLOQN loq_n 0 1.2
-VCKP ck_p 0 1.2
-VCKN ck_n 0 1.2
+* LO and clock at their common mode through 50 ohm: the switches sit balanced
+VLOIP loi_p_s 0 dc 1.2 ac 1
+VLOIN loi_n_s 0 1.2
+VLOQP loq_p_s 0 1.2
+VLOQN loq_n_s 0 1.2
+RLOIP loi_p_s loi_p 50
+RLOIN loi_n_s loi_n 50
+RLOQP loq_p_s loq_p 50
+RLOQN loq_n_s loq_n 50
+VCKP ck_p_s 0 1.2
+VCKN ck_n_s 0 1.2
+RCKP ck_p_s ck_p 50
+RCKN ck_n_s ck_n 50
 
 * reference current from VDD through a pfet mirror, after the circuit
 IREFSET pref 0 100u
@@ -40,11 +49,16 @@ XPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=
 XPOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * band 1's lines; the control block switches the bank to band 3's
-VCW div_cw 0 0
-VCCW div_ccw 0 {vdd}
-VDC div_dc 0 0
-VCA cap_a 0 {vdd}
-VCB cap_b 0 {vdd}
+VCW cw_s 0 0
+VCCW ccw_s 0 {vdd}
+VDC dc_s 0 0
+VCA ca_s 0 {vdd}
+VCB cb_s 0 {vdd}
+RCW cw_s div_cw 200
+RCCW ccw_s div_ccw 200
+RDC dc_s div_dc 200
+RCA ca_s cap_a 100
+RCB cb_s cap_b 100
 
 * trim pins at the untrimmed code (8, 8)
 VPH3 ph3 0 {vdd}
@@ -62,17 +76,23 @@ IINN tank_n 0 dc 0 ac 0.5
 
 .control
 set num_threads=1
+* KLU gives wrong .noise results, and the noise runs follow the AC runs
+option sparse
+* VLOIP is only the noise runs' input reference
+alter VLOIP ac = 0
 op
 ac lin 50 264meg 13.2g
 let tank = v(tank_p) - v(tank_n)
 let out = v(out_p) - v(out_n)
 wrdata model_tank_band1.txt tank out
-alter @vca[dc] = 0
-alter @vcb[dc] = 0
+alter VCA dc = 0
+alter VCB dc = 0
 op
 ac lin 50 264meg 13.2g
 let tank = v(tank_p) - v(tank_n)
 let out = v(out_p) - v(out_n)
 wrdata model_tank_band3.txt tank out
+alter VLOIP ac = 1
+* noise runs
 .endc
 .end

@@ -21,7 +21,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from cicada import spice
+from cicada import noise, spice
 from cicada.measure import WINDOW_S, image_rejection_dbc, spectrum, tone
 from cicada.schedule import TAIL_S, WINDOW_DELAY_S, mode_sources, schedule_for
 from cicada.waves import MeasurementError, read_wrdata
@@ -132,6 +132,7 @@ class Blocks:
     if_ports: dict
     lo_path: LoPath
     responses: dict
+    noise: dict = None
 
 
 # Parsing
@@ -362,7 +363,7 @@ def spurs(blocks, code, band):
             x_i, x_q = np.conj(x_i), np.conj(x_q)
         return path.sideband["i", sideband] * factor * x_i + path.sideband["q", sideband] * x_q
 
-    carrier = product(CARRIER_SIDEBAND[band], port.i, port.q)
+    carrier = carrier_current(blocks, code, band)
     # DC gain per volt; the Q cell's from the I cell's and the sidebands' ratio
     gain_i = lo_gain(path, code) / path.drive_v
     gain_q = gain_i * 0.5 * (lo_ratio(path, code, "usb") + lo_ratio(path, code, "lsb"))
@@ -405,9 +406,16 @@ def run_blocks(folder, seed):
     t, waves = read_wrdata(os.path.join(folder, "model_lo.txt"), LO_SIGNALS)
     path = lo_path(t, waves, drive)
 
-    spice.run(folder, "model_tank", spice.deck_text("model_tank.sp"))
+    # The tank deck also holds the noise runs, so the netlist is read once for both
+    text = spice.deck_text("model_tank.sp")
+    lines = "\n".join(noise.control_lines(float(os.environ["SIGNOFF_VDD"])))
+    if text.count("* noise runs\n") != 1:
+        raise ModelError("the tank deck has no single place for the noise runs")
+    output = spice.run(folder, "model_tank", text.replace("* noise runs\n", lines + "\n"))
+    if "Using SPARSE" not in output or "Using KLU" in output:
+        raise ModelError("the tank deck's noise runs did not use the sparse solver")
     responses = {band: read_response(os.path.join(folder, name)) for band, name in TANK_FILES.items()}
-    return Blocks(if_ports=ports, lo_path=path, responses=responses)
+    return Blocks(if_ports=ports, lo_path=path, responses=responses, noise=noise.band_densities(folder))
 
 
 @dataclass(frozen=True)
@@ -417,17 +425,32 @@ class Prediction:
     trimmed: dict
     trimmed_tank: dict
     spurs: dict
+    carrier_vpk: dict
+    floor_dbc_hz: dict
+
+
+def carrier_current(blocks, code, band):
+    """The carrier's output current phasor (A) of band 1 or 3 with the real IF."""
+    path = blocks.lo_path
+    port = blocks.if_ports[SEQUENCE[band]]
+    sideband = CARRIER_SIDEBAND[band]
+    x_i, x_q = (port.i, port.q) if sideband == "usb" else (np.conj(port.i), np.conj(port.q))
+    return path.sideband["i", sideband] * trim_factor(path, code) * x_i + path.sideband["q", sideband] * x_q
 
 
 def predict(blocks):
     untrimmed = {band: band_image(blocks, UNTRIMMED, band) for band in BANDS}
     code = search(lambda candidate: worse_image(blocks, candidate))
+    amplitude = {band: abs(carrier_current(blocks, code, band)) * abs(blocks.responses[band].at(CARRIER_HZ[band]))
+                 for band in BANDS}
     return Prediction(
         untrimmed=untrimmed,
         code=code,
         trimmed={band: band_image(blocks, code, band) for band in BANDS},
         trimmed_tank={band: band_image(blocks, code, band, "tank") for band in BANDS},
         spurs={band: spurs(blocks, code, band) for band in BANDS},
+        carrier_vpk=amplitude,
+        floor_dbc_hz=noise.floors_from(blocks.noise, amplitude) if blocks.noise is not None else None,
     )
 
 
@@ -479,6 +502,11 @@ def print_prediction(prediction):
         print(f"spur_band{band}_mhz = {SPUR_HZ[name] / 1e6:.0f}")
         print(f"lo_feedthrough_band{band}_dbc = {prediction.spurs[band]['lo']:.2f}")
     print(f"spur_dbc = {max(max(lines.values()) for lines in prediction.spurs.values()):.2f}")
+    for band in BANDS:
+        print(f"carrier_band{band}_mvpk = {1e3 * prediction.carrier_vpk[band]:.1f}")
+    # ngspice has no periodic noise analysis: this floor is an estimate from .noise at frozen LO phases
+    for band in BANDS:
+        print(f"noise_floor_estimate_band{band}_dbc_hz = {prediction.floor_dbc_hz[band]:.1f}")
 
 
 def main():

@@ -3,14 +3,14 @@
 import math
 import os
 import re
-import subprocess
-import sys
 
 import numpy as np
 
 from cicada.waves import MeasurementError
 
 CARRIER_HZ = {1: 3.432e9, 2: 3.960e9, 3: 4.488e9}
+# The model predicts the sideband bands only
+BANDS = (1, 3)
 OFFSET_HZ = 100e6
 
 # DIV_CW, DIV_CCW, DIV_DC, CAP_A, CAP_B as hop_logic drives them for each band
@@ -34,80 +34,8 @@ LO_PEAK_V = 0.25
 # Pushing the latches 40 mV apart moved the densities by under 0.01 % at tt.
 PHASES_DEG = (0.0, 45.0)
 
-DECK_BODY = """\
-XBIAS iref tail_i tail_q tail_op tail_on ib_qbuf ib_div vdd 0 bias_tree
-XCORE lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn tank_p tank_n tail_i tail_q cap_a cap_b 0 mixer_core
-XQBUF loi_p loi_n loq_p loq_n ph3 ph2 ph1 ph0 gn3 gn2 gn1 gn0 lo_ip lo_in lo_qp lo_qn ib_qbuf vdd 0 quad_buffer
-XDIV ck_p ck_n div_cw div_ccw div_dc if_ip if_in if_qp if_qn ib_div vdd 0 divider
-XLOAD tank_p tank_n vdd 0 load_inductor
-XOUT tank_p tank_n out_p out_n tail_op tail_on vdd 0 out_buffer
-
-* wire estimates as in the top
-CW_LOIP lo_ip 0 20f
-CW_LOIN lo_in 0 20f
-CW_LOQP lo_qp 0 20f
-CW_LOQN lo_qn 0 20f
-CW_IFIP if_ip 0 15f
-CW_IFIN if_in 0 15f
-CW_IFQP if_qp 0 15f
-CW_IFQN if_qn 0 15f
-CW_DIVCW div_cw 0 10f
-CW_DIVCCW div_ccw 0 10f
-CW_DIVDC div_dc 0 10f
-
-COUTP out_p 0 100f
-COUTN out_n 0 100f
-
-VDD vdd 0 {vdd}
-
-* LO and clock at their common mode through 50 ohm
-VLOIP loi_p_s 0 dc 1.2 ac 1
-VLOIN loi_n_s 0 1.2
-VLOQP loq_p_s 0 1.2
-VLOQN loq_n_s 0 1.2
-RLOIP loi_p_s loi_p 50
-RLOIN loi_n_s loi_n 50
-RLOQP loq_p_s loq_p 50
-RLOQN loq_n_s loq_n 50
-VCKP ck_p_s 0 1.2
-VCKN ck_n_s 0 1.2
-RCKP ck_p_s ck_p 50
-RCKN ck_n_s ck_n 50
-
-* reference current from VDD through a pfet mirror, after the prefix
-IREFSET pref 0 100u
-XPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XPOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-
-* mode and band lines
-VCW cw_s 0 0
-VCCW ccw_s 0 0
-VDC dc_s 0 0
-VCA ca_s 0 0
-VCB cb_s 0 0
-RCW cw_s div_cw 200
-RCCW ccw_s div_ccw 200
-RDC dc_s div_dc 200
-RCA ca_s cap_a 100
-RCB cb_s cap_b 100
-
-* trim pins at the untrimmed code (8, 8)
-VPH3 ph3 0 {vdd}
-VPH2 ph2 0 0
-VPH1 ph1 0 0
-VPH0 ph0 0 0
-VGN3 gn3 0 {vdd}
-VGN2 gn2 0 0
-VGN1 gn1 0 0
-VGN0 gn0 0 0
-"""
-
-
 # The out_buffer loads sit right at OUT; a resistor model that lost its noise would show here first
 RESISTOR_PROBES = ("onoise_r.xout.xrlp.rbody", "onoise_r.xout.xrln.rbody")
-LOG_FAILURES = re.compile(r"^\s*Error|aborted|no convergence|singular matrix|Timestep too small|"
-                          r"stepping failed|no such vector", re.MULTILINE | re.IGNORECASE)
-
 
 def floor_from_density(lower_v2_hz, upper_v2_hz, carrier_vpk):
     """L(f) in dBc/Hz from the output noise density (V^2/Hz) on both sides of a carrier of carrier_vpk.
@@ -133,43 +61,30 @@ def lo_levels(phase_deg):
 
 def runs():
     """(band, phase) of every noise run, in the order the deck makes them."""
-    return [(band, phase) for band in sorted(CARRIER_HZ) for phase in PHASES_DEG]
+    return [(band, phase) for band in BANDS for phase in PHASES_DEG]
 
 
-def control_lines(vdd, detail=False):
+def control_lines(vdd):
     """The .control lines of the noise runs, one wrdata file each (noise_run1.txt on).
 
-    The first run also keeps every device's own density (pts_per_summary) for the resistor
-    check, and with detail each band's first run writes all of them to noise_detail_bandN.txt.
+    The first run also keeps every device's own density (pts_per_summary) for the resistor check.
     """
-    # KLU gives wrong .noise results, so the sparse solver is set here. The direct Newton attempt
-    # failed at every operating point of this deck at tt, so noopiter goes to gmin stepping at once.
-    lines = ["set num_threads=1", "set sqrnoise", "option sparse", "option noopiter",
-             "set wr_singlescale", "set wr_vecnames"]
+    # KLU gives wrong .noise results, so the sparse solver is set here
+    lines = ["set sqrnoise", "option sparse", "set wr_singlescale", "set wr_vecnames"]
     for number, (band, phase) in enumerate(runs(), start=1):
         for name, level in zip(LINE_SOURCES, LINES[band]):
             lines.append(f"alter {name} dc = {level * vdd:.4f}")
         for name, level in lo_levels(phase).items():
             lines.append(f"alter {name} dc = {level:.4f}")
         carrier = CARRIER_HZ[band]
-        first_of_band = phase == PHASES_DEG[0]
-        summary = " 1" if number == 1 or (detail and first_of_band) else ""
+        summary = " 1" if number == 1 else ""
         lines.append(f"noise v(out_p,out_n) VLOIP lin 2 {carrier - OFFSET_HZ:.6g} {carrier + OFFSET_HZ:.6g}{summary}")
 
         # The density plot is the one before the totals that noise leaves current
         lines.append("setplot previous")
         vectors = "onoise_spectrum " + " ".join(RESISTOR_PROBES) if number == 1 else "onoise_spectrum"
         lines.append(f"wrdata noise_run{number}.txt {vectors}")
-        if detail and first_of_band:
-            lines.append(f"wrdata noise_detail_band{band}.txt all")
     return lines
-
-
-def deck_text(vdd, detail=False):
-    header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-    title = "* noise: top-order prefix through out_buffer, .noise at OUT around each carrier\n"
-    control = "\n".join([".control"] + control_lines(vdd, detail) + [".endc", ".end"])
-    return f"{title}{header}\n{DECK_BODY}\n{control}\n"
 
 
 def read_densities(path, names, frequencies):
@@ -204,7 +119,7 @@ def read_densities(path, names, frequencies):
 
 def band_densities(folder):
     """{band: (lower, upper)} output densities in V^2/Hz, averaged over the frozen LO phases."""
-    sums = {band: np.zeros(2) for band in CARRIER_HZ}
+    sums = {band: np.zeros(2) for band in BANDS}
     for number, (band, phase) in enumerate(runs(), start=1):
         carrier = CARRIER_HZ[band]
         names = ("onoise_spectrum",) + (RESISTOR_PROBES if number == 1 else ())
@@ -220,97 +135,12 @@ def band_densities(folder):
     return {band: tuple(total / len(PHASES_DEG)) for band, total in sums.items()}
 
 
-def run_deck(folder, vdd, detail=False):
-    folder = os.path.abspath(folder)
-    deck = os.path.join(folder, "noise.sp")
-    with open(deck, "w") as handle:
-        handle.write(deck_text(vdd, detail))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    for number in range(1, len(runs()) + 1):
-        stale = os.path.join(folder, f"noise_run{number}.txt")
-        if os.path.exists(stale):
-            os.remove(stale)
-    log = os.path.join(folder, "noise.log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        output = handle.read()
-    if status != 0 or LOG_FAILURES.search(output):
-        raise MeasurementError(f"ngspice failed in the noise deck; see {log}")
-    if "Using SPARSE" not in output or "Using KLU" in output:
-        raise MeasurementError(f"the noise deck did not run on the sparse solver; see {log}")
+def floors_from(densities, carrier_vpk):
+    """Phase-noise floor estimate (dBc/Hz) at 100 MHz offset for bands 1 and 3.
 
-
-def floor_dbc_hz(folder, carrier_vpk, vdd=None, detail=False):
-    """Phase-noise floor estimate (dBc/Hz) at 100 MHz offset for bands 1, 2 and 3.
-
-    carrier_vpk maps each band to the differential carrier's peak amplitude at OUT in volts.
-    Runs in folder under signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD.
+    densities come from band_densities; carrier_vpk maps each band to the differential carrier's
+    peak amplitude at OUT in volts.
     """
-    if sorted(carrier_vpk) != sorted(CARRIER_HZ):
-        raise MeasurementError(f"carrier amplitudes given for bands {sorted(carrier_vpk)}, need 1, 2 and 3")
-    if vdd is None:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    run_deck(folder, vdd, detail)
-    densities = band_densities(folder)
-    return {band: floor_from_density(*densities[band], carrier_vpk[band]) for band in sorted(CARRIER_HZ)}
-
-
-def block_shares(path):
-    """Share of the output density at the lower offset per block instance, from a detail file."""
-    with open(path) as handle:
-        names = handle.readline().split()
-        values = [float(field) for field in handle.readline().split()]
-    if len(names) != len(values) or "onoise_spectrum" not in names:
-        raise MeasurementError(f"{path}: unreadable detail file")
-    densities = dict(zip(names, values))
-
-    # Keep each device's total and drop its parts (onoise.m.X.id, onoise_r.X.rbody_thermal)
-    totals = {name: value for name, value in densities.items()
-              if name.startswith("onoise") and name != "onoise_spectrum"}
-    parts = {name for name in totals for other in totals
-             if name != other and (name.startswith(other + ".") or name.startswith(other + "_"))}
-    shares = {}
-    for name, value in totals.items():
-        if name in parts:
-            continue
-        block = next((word for word in name.split(".")[1:] if word.startswith("x")), "bench")
-        shares[block] = shares.get(block, 0.0) + value / densities["onoise_spectrum"]
-    return shares
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    if not folder or any(name not in os.environ for name in needed):
-        print("noise: run by signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and "
-              "SIGNOFF_VDD", file=sys.stderr)
-        return 2
-
-    # 300 mV peak differential at OUT stands in for the model's measured amplitude
-    amplitude = {band: 0.3 for band in CARRIER_HZ}
-    try:
-        before = os.times()
-        floors = floor_dbc_hz(folder, amplitude)
-        after = os.times()
-        floor_dbc_hz(folder, amplitude, detail=True)
-        shares = {band: block_shares(os.path.join(folder, f"noise_detail_band{band}.txt"))
-                  for band in CARRIER_HZ}
-    except (MeasurementError, OSError, ValueError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for band, value in floors.items():
-        print(f"floor_band{band}_dbc_hz = {value:.2f}")
-    for band, blocks in shares.items():
-        for block, share in sorted(blocks.items(), key=lambda item: -item[1]):
-            if share >= 0.005:
-                print(f"share_band{band}_{block}_pct = {100 * share:.1f}")
-    cpu = after.children_user - before.children_user + after.children_system - before.children_system
-    print(f"cpu_s = {cpu:.2f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    if sorted(carrier_vpk) != list(BANDS) or sorted(densities) != list(BANDS):
+        raise MeasurementError(f"densities and carrier amplitudes are needed for bands {list(BANDS)}")
+    return {band: floor_from_density(*densities[band], carrier_vpk[band]) for band in BANDS}
