@@ -460,6 +460,10 @@ def print_blocks(blocks):
         gain, phase = lo_error(path, UNTRIMMED, sideband)
         print(f"lo_path_{sideband}_gain_db = {gain:.4f}")
         print(f"lo_path_{sideband}_phase_deg = {phase:.4f}")
+    # Vector error of the LO path at the untrimmed code, gain folded in as radians of amplitude
+    vector = max(math.hypot(math.degrees(10 ** (gain / 20) - 1), phase)
+                 for gain, phase in (lo_error(path, UNTRIMMED, sideband) for sideband in ("usb", "lsb")))
+    print(f"lo_path_error_deg = {vector:.4f}")
     gain, phase = port_error(path)
     print(f"lo_port_gain_db = {gain:.4f}")
     print(f"lo_port_phase_deg = {phase:.4f}")
