@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cicada_hop.toml
 
-.PHONY: setup tables test typical bands hop divider trim headroom crossed signoff plots layout layout-plot core-signoff clean
+.PHONY: setup tables test typical bands hop divider trim headroom logic crossed signoff plots layout layout-plot core-signoff clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -21,6 +21,10 @@ bands hop: layout
 
 divider trim headroom: layout
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
+
+# hop_logic's RTL: lint, testbench and reset test, no layout needed
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 signoff: layout
 	signoff run $(CONFIG)
