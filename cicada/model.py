@@ -480,7 +480,8 @@ def print_blocks(blocks):
         for bit in range(4):
             code = (8 ^ (1 << bit), 8) if axis == "ph" else (8, 8 ^ (1 << bit))
             steps.append((lo_error(path, code, "usb")[index] - base[index]) * (1 if bit < 3 else -1))
-        print(f"{axis}_weights_{unit} = " + " ".join(f"{step:.4f}" for step in steps))
+        for bit, step in enumerate(steps):
+            print(f"{axis}{bit}_weight_{unit} = {step:.4f}")
     for band in BANDS:
         print(f"tank_band{band}_suppression_db = "
               f"{suppression_db(lambda f: blocks.responses[band].at(f, 'tank'), CARRIER_HZ[band], IMAGE_HZ[band]):.2f}")
