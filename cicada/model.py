@@ -427,6 +427,7 @@ class Prediction:
     spurs: dict
     carrier_vpk: dict
     floor_dbc_hz: dict
+    shaping_db: dict
 
 
 def carrier_current(blocks, code, band):
@@ -450,6 +451,8 @@ def predict(blocks):
         trimmed_tank={band: band_image(blocks, code, band, "tank") for band in BANDS},
         spurs={band: spurs(blocks, code, band) for band in BANDS},
         carrier_vpk=amplitude,
+        shaping_db={band: suppression_db(lambda f, band=band: blocks.responses[band].at(f), CARRIER_HZ[band],
+                                         IMAGE_HZ[band]) for band in BANDS},
         floor_dbc_hz=noise.floors_from(blocks.noise, amplitude) if blocks.noise is not None else None,
     )
 

@@ -111,6 +111,11 @@ def print_figures(results, seed, prediction):
     print(f"image_tank_dbc = {max(entry['tank'].image_dbc for entry in sidebands.values()):.2f}")
     print(f"agreement_db = {abs(prediction.trimmed[worse] - sidebands[worse]['out'].image_dbc):.2f}")
     print(f"agreement_band = {worse}")
+    # The same gap as a vector error at the mixer, the model's budget being 0.03 deg
+    shaping = prediction.shaping_db[worse]
+    vectors = [model.equivalent_error_deg(image, shaping)
+               for image in (prediction.trimmed[worse], sidebands[worse]["out"].image_dbc)]
+    print(f"agreement_deg = {abs(vectors[0] - vectors[1]):.3f}")
     print(f"code_ph = {prediction.code[0]}")
     print(f"code_gn = {prediction.code[1]}")
     print(f"model_image_dbc = {max(prediction.trimmed.values()):.2f}")
