@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cicada_hop.toml
 
-.PHONY: setup tables test typical bands hop divider trim headroom logic crossed signoff plots layout layout-plot core-signoff clean
+.PHONY: setup tables test typical bands hop divider trim headroom logic flow crossed signoff plots layout layout-plot core-signoff clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -25,6 +25,10 @@ divider trim headroom: layout
 # hop_logic's RTL: lint, testbench and reset test, no layout needed
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# hop_logic through OpenROAD-flow-scripts on sky130hd, about 2 minutes on 2 cores
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 signoff: layout
 	signoff run $(CONFIG)
