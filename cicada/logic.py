@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "hop_logic"
-RTL = [ROOT / "rtl" / "hop_logic.sv"]
+RTL = [ROOT / "rtl" / "hop_logic.sv", ROOT / "rtl" / "hop_line_register.sv"]
 BENCH = ROOT / "benches" / "hop_logic_tb.sv"
 RESET_BENCH = ROOT / "benches" / "hop_logic_reset_tb.sv"
 

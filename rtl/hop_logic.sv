@@ -14,31 +14,32 @@ module hop_logic (
 );
 
   // decode
-  logic next_cw, next_ccw, next_dc, next_cap_a, next_cap_b;
+  logic next_cw, next_ccw, next_dc_n, next_cap_a_n, next_cap_b;
 
   always_comb begin
-    next_cw    = BAND == 2'b11;
-    next_ccw   = BAND == 2'b01;
-    next_dc    = !BAND[0];
-    next_cap_a = BAND != 2'b11;
-    next_cap_b = BAND == 2'b01;
+    next_cw      = BAND == 2'b11;
+    next_ccw     = BAND == 2'b01;
+    next_dc_n    = BAND[0];
+    next_cap_a_n = BAND == 2'b11;
+    next_cap_b   = BAND == 2'b01;
   end
 
   // registers
-  always_ff @(posedge HOP or negedge RST_N) begin
-    if (!RST_N) begin
-      DIV_CW  <= 1'b0;
-      DIV_CCW <= 1'b0;
-      DIV_DC  <= 1'b1;
-      CAP_A   <= 1'b1;
-      CAP_B   <= 1'b0;
-    end else begin
-      DIV_CW  <= next_cw;
-      DIV_CCW <= next_ccw;
-      DIV_DC  <= next_dc;
-      CAP_A   <= next_cap_a;
-      CAP_B   <= next_cap_b;
-    end
-  end
+  // DIV_DC and CAP_A are held as their complements, so every register clears on reset.
+  // Clear flops have a shorter clock-to-Q than set flops in the kit's library.
+  logic cw, ccw, dc_n, cap_a_n, cap_b;
+
+  hop_line_register cw_register (.HOP, .RST_N, .D(next_cw), .Q(cw));
+  hop_line_register ccw_register (.HOP, .RST_N, .D(next_ccw), .Q(ccw));
+  hop_line_register dc_register (.HOP, .RST_N, .D(next_dc_n), .Q(dc_n));
+  hop_line_register cap_a_register (.HOP, .RST_N, .D(next_cap_a_n), .Q(cap_a_n));
+  hop_line_register cap_b_register (.HOP, .RST_N, .D(next_cap_b), .Q(cap_b));
+
+  // drivers
+  assign DIV_CW  = cw;
+  assign DIV_CCW = ccw;
+  assign DIV_DC  = !dc_n;
+  assign CAP_A   = !cap_a_n;
+  assign CAP_B   = cap_b;
 
 endmodule
