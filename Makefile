@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cicada_hop.toml
 
-.PHONY: setup tables test typical bands hop divider trim headroom logic flow crossed signoff plots layout layout-plot core-signoff clean
+.PHONY: setup tables test typical bands hop divider trim headroom model logic flow crossed signoff plots layout layout-plot core-signoff clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -19,7 +19,7 @@ typical: bands
 bands hop: layout
 	signoff sim $(CONFIG) $@ --corner tt
 
-divider trim headroom: layout
+divider trim headroom model: layout
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 # hop_logic's RTL: lint, testbench and reset test, no layout needed
@@ -58,9 +58,10 @@ layout-plot: build/gds/mixer_core.gds
 core-signoff: layout
 	signoff run signoff/mixer_core.toml
 
-# datasheet plots from the tt runs of the last signoff run
+# datasheet plots from the last signoff run
+SPEC_RUNS := build/signoff/cicada_hop/spec
 plots:
-	$(PYTHON) doc/plots.py build/signoff/cicada_hop/spec/bands/tt build/signoff/cicada_hop/spec/hop/tt
+	$(PYTHON) doc/plots.py $(SPEC_RUNS)/bands/tt $(SPEC_RUNS)/hop/tt $(SPEC_RUNS)/model $(SPEC_RUNS)/trim
 
 clean:
 	rm -rf build

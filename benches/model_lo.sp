@@ -41,16 +41,17 @@ XPREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=
 XPOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * RF ports at the IF common mode. A DC step of if_dv on the I cell while the trim bits move,
-* then a 528 MHz IF of amplitude if_amp on the I cell and then on the Q cell. The model sets
-* if_cm, if_dv and if_amp from its IF deck and divides each cell's output by its own port voltage.
-.param if_cm=1.15 if_dv=0.1 if_amp=0.2
+* then a 528 MHz IF on the I cell and then on the Q cell, each at its own port's amplitude in the
+* IF deck, since the RF pairs compress at ff_cold. The model sets if_cm, if_dv, if_amp_i and
+* if_amp_q from its IF deck and divides each cell's output by its own port voltage.
+.param if_cm=1.15 if_dv=0.1 if_amp_i=0.2 if_amp_q=0.2
 VDVI dvi 0 pwl(0 0 0.73n 0 0.75n {if_dv/2} 7.48n {if_dv/2} 7.50n 0)
 VGATEI gate_i 0 pwl(0 0 7.4800n 0 7.5000n 1 11.7679n 1 11.7879n 0)
 VGATEQ gate_q 0 pwl(0 0 11.7679n 0 11.7879n 1)
-BIP if_ip_s 0 v = {if_cm} + v(dvi) + v(gate_i) * {if_amp/2} * sin(2 * pi * 528e6 * time)
-BIN if_in_s 0 v = {if_cm} - v(dvi) - v(gate_i) * {if_amp/2} * sin(2 * pi * 528e6 * time)
-BQP if_qp_s 0 v = {if_cm} + v(gate_q) * {if_amp/2} * sin(2 * pi * 528e6 * time)
-BQN if_qn_s 0 v = {if_cm} - v(gate_q) * {if_amp/2} * sin(2 * pi * 528e6 * time)
+BIP if_ip_s 0 v = {if_cm} + v(dvi) + v(gate_i) * {if_amp_i/2} * sin(2 * pi * 528e6 * time)
+BIN if_in_s 0 v = {if_cm} - v(dvi) - v(gate_i) * {if_amp_i/2} * sin(2 * pi * 528e6 * time)
+BQP if_qp_s 0 v = {if_cm} + v(gate_q) * {if_amp_q/2} * sin(2 * pi * 528e6 * time)
+BQN if_qn_s 0 v = {if_cm} - v(gate_q) * {if_amp_q/2} * sin(2 * pi * 528e6 * time)
 RIP if_ip_s if_ip 200
 RIN if_in_s if_in 200
 RQP if_qp_s if_qp 200

@@ -57,6 +57,9 @@ SIDEBAND_HZ = {"usb": LO_HZ + IF_HZ, "lsb": LO_HZ - IF_HZ, "3usb": 3 * LO_HZ + I
 # The image of band 1 is the upper sideband, that of band 3 the lower one
 IMAGE_SIDEBAND = {1: "usb", 3: "lsb"}
 CARRIER_SIDEBAND = {1: "lsb", 3: "usb"}
+# Below these the LO deck has measured no cell at all
+MIN_CELL_A = 1e-5
+MIN_SIDEBAND_A_PER_V = 1e-4
 # The I cell's step for each trim bit: the segment that flips it from the code (8, 8)
 BIT_SEGMENTS = {("ph", 0): "ph9", ("ph", 1): "ph10", ("ph", 2): "ph12", ("ph", 3): "ph0",
                 ("gn", 0): "gn9", ("gn", 1): "gn10", ("gn", 2): "gn12", ("gn", 3): "gn0"}
@@ -213,13 +216,13 @@ def lo_path(t, waves, drive_v):
             periods = int(round(f_hz * GRID_PERIOD_S))
             sideband[cell, name] = phasor(t, current, t0, f_hz, periods) / reference
 
+    # A working cell gives about 1 mA at the LO and 4 mA/V at each sideband at tt
     path = LoPath(drive_v=drive_v, fundamental=fundamental, sideband=sideband, port=port)
-    floor = max(10 * abs(fundamental["zero"]), 1e-6)
-    if any(abs(path.cell(name)) < floor for name in LO_SEGMENTS[1:]):
-        raise ModelError("a trim segment of the LO deck passes no more than ten times the feedthrough")
+    if any(abs(path.cell(name)) < MIN_CELL_A for name in LO_SEGMENTS[1:]):
+        raise ModelError("a trim segment of the LO deck passes almost no LO")
     for cell in ("i", "q"):
-        if abs(sideband[cell, "usb"]) * abs(drive_v) < floor or abs(sideband[cell, "lsb"]) * abs(drive_v) < floor:
-            raise ModelError(f"the {cell} cell passes no sideband at 528 MHz")
+        if min(abs(sideband[cell, "usb"]), abs(sideband[cell, "lsb"])) < MIN_SIDEBAND_A_PER_V:
+            raise ModelError(f"the {cell} cell passes almost no sideband at 528 MHz")
     return path
 
 
@@ -396,12 +399,14 @@ def run_blocks(folder, seed):
     # The LO deck's RF ports sit at the IF common mode, stepped by half the IF amplitude
     common_mode = 0.5 * (ports["cw"].common_mode + ports["ccw"].common_mode)
     drive = IF_DRIVE_FRACTION * 0.5 * (ports["cw"].amplitude + ports["ccw"].amplitude)
-    amplitude = 0.5 * (ports["cw"].amplitude + ports["ccw"].amplitude)
-    text, count = re.subn(r"^\.param if_cm=\S+ if_dv=\S+ if_amp=\S+$",
-                          f".param if_cm={common_mode:.5f} if_dv={drive:.5f} if_amp={amplitude:.5f}",
+    amplitude_i = 0.5 * (abs(ports["cw"].i) + abs(ports["ccw"].i))
+    amplitude_q = 0.5 * (abs(ports["cw"].q) + abs(ports["ccw"].q))
+    text, count = re.subn(r"^\.param if_cm=\S+ if_dv=\S+ if_amp_i=\S+ if_amp_q=\S+$",
+                          f".param if_cm={common_mode:.5f} if_dv={drive:.5f} if_amp_i={amplitude_i:.5f} "
+                          f"if_amp_q={amplitude_q:.5f}",
                           spice.deck_text("model_lo.sp"), flags=re.MULTILINE)
     if count != 1:
-        raise ModelError("the LO deck has no single .param if_cm if_dv if_amp line")
+        raise ModelError("the LO deck has no single .param if_cm if_dv if_amp_i if_amp_q line")
     spice.run(folder, "model_lo", text)
     t, waves = read_wrdata(os.path.join(folder, "model_lo.txt"), LO_SIGNALS)
     path = lo_path(t, waves, drive)

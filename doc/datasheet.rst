@@ -77,11 +77,66 @@ Bands
 Trim
 ----
 
-PH steers LO_I's tail current between its I and -Q pairs and turns LO_I by about 0.53 deg a
-code, from -4.2 to +3.7 deg over codes 0 to 15. GN adds tail current to LO_I and moves its
-amplitude by about 0.06 dB a code, from -0.51 to +0.42 dB. Both are monotonic. These figures
-are from a block testbench of quad_buffer at tt with ideal loads standing in for the mixer; they
-have not been repeated in a signoff bench.
+PH steers LO_I's tail current between its I and -Q pairs, and GN adds tail current to LO_I.
+Measured through the mixer (model bench, nominal), one PH code turns the LO path by TRIM_PH deg
+and one GN code moves its gain by TRIM_GN dB, with code 8 untrimmed, so the range is about
++/-4 deg and +/-0.4 dB. Both are monotonic. One code serves bands 1 and 3, because the trim acts
+on the LO, which both bands share. An IF error shared by both divider sequences enters the two
+bands with opposite signs, so no code removes it.
+
+The code is chosen by the error model, ``cicada/model.py``, from three short block decks of the
+part's own draw. It tries all 256 (PH, GN) pairs and keeps the one that gives the lower worse
+band. On silicon the same search would run on measured block errors, and a start-up calibration
+is later work.
+
+Error and noise model
+---------------------
+
+The model predicts each band's image with the sideband-rejection equation (Lee, "A 3-to-8-GHz
+Fast-Hopping Frequency Synthesizer in 0.18-um CMOS Technology", Section III-A, equation (10)).
+Its gain error is the LO path's plus the IF's, and its phase error is the LO path's plus the
+IF's in band 1 and less it in band 3. The image then goes through the tank and out_buffer. The
+decks keep the top's instance order, so draw k is the same devices as in the whole circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - What the model takes from it
+   * - ``model_if``
+     - bias_tree, mixer_core, quad_buffer, divider and the inductor, LO held, the divider
+       hopping as the trim bench does for the same draw
+     - IF gain and phase error at the RF port in each sequence, over the trim bench's windows;
+       IF harmonics and offsets; IF amplitude and common mode
+   * - ``model_lo``
+     - bias_tree, mixer_core and quad_buffer, tank held at VDD, LO running
+     - each trim bit's step at a DC IF, and each cell's output at both sidebands per volt of
+       an exact 528 MHz IF on its own port; LO feedthrough; LO port error
+   * - ``model_tank``
+     - the prefix through out_buffer, AC and .noise
+     - tank and out_buffer response at each band's bank setting; output noise density
+       100 MHz either side of each carrier with the LO frozen at 0 and 45 deg
+
+The spur prediction covers the LO, the IF's second to fifth harmonics and the LO's third
+harmonic, each through the tank and out_buffer. The phase-noise floor is an estimate: ngspice has
+no periodic noise analysis, so the switching mixer's noise is taken as the mean of two frozen LO
+phases. A model run takes about MODEL_CPU s of CPU.
+
+The model's known limit is the RF port. On draws that trim below about -59 dBc the transistor
+image depends on the cells' own kickback near twice the LO, developed across the divider's
+output impedance while the tank swings, which the block decks do not carry (design failures,
+Model against transistors).
+
+Logic
+-----
+
+hop_logic (``rtl/hop_logic.sv``, and ``circuit/hop_logic.spice`` at transistor level) decodes BAND
+and registers the five switch lines on the rising edge of HOP. RST_N clears the registers at
+once to band 2. DIV_DC and CAP_A are held as their complements so that every register is a
+clear flop. The flow script takes it through the stock OpenROAD flow on sky130hd with a 3 ns
+HOP period, BAND settled 1 ns before HOP, a 0.75 ns budget from HOP to each switch line into
+the switch gates' load and a 5 % derate.
 
 Performance
 -----------

@@ -34,8 +34,10 @@ folders.
      - serious
      - Matching sized for the 90th percentile of the worst of 20 draws (0.77 deg and 1.35 %
        per axis), LO feedthrough held to -35 dBc before the tank.
-     - Not built yet: the model and its unit case (a Q 5 tank 6.5 % low gives -5.5 dB) are on
-       the pending list.
+     - ``test_detuned_tank_suppression`` (a Q 5 tank 6.5 % low with the carrier at 4488 MHz
+       gives -5.5 +/- 0.1 dB). The model bench prints each band's untrimmed image and the
+       tank's and out_buffer's suppression at every corner, and the image_untrimmed row holds
+       the worse band over 20 draws.
    * - 3
      - Hop into band 1 at ss_hot: a flip-flop's clock-to-Q alone uses most of the logic
        budget, and band 2 started the tank from far above the new carrier, for 3.2 ns in all.
@@ -49,9 +51,12 @@ folders.
        buffer that strips half of a weak sideband, so model and transistors disagree by 4 to
        6 dB on every draw.
      - serious
-     - The output buffer is now linear (see case 14), and the model will take its weak-tone
-       transfer from a block deck.
-     - The trim bench prints the untrimmed image at TANK and at OUT side by side.
+     - The output buffer is now linear (see case 14), and the model takes the tank's and
+       out_buffer's response from an AC run of the top-order prefix at each band's bank
+       setting (small signal, so not at the carrier's level).
+     - The trim bench prints the image at TANK and at OUT side by side. They differ by 0.3 dB
+       or less on the draws read; the model's own misses are in the model_agreement note of
+       the design failures.
    * - 5
      - Spur and hop rows without mismatch never see LO feedthrough, which needs an offset to
        exist.
@@ -77,7 +82,10 @@ folders.
      - minor
      - The IF budget is split into shared and per-sequence parts; the model applies each band's
        IF error with its sign.
-     - Not built yet (model unit case with a pure Q-path delay), on the pending list.
+     - ``test_q_path_delay_is_left_in_both_bands`` (a 1 deg Q-path delay in both sequences:
+       the search keeps (8, 8) and leaves 1 deg in both bands), and
+       ``test_rf_side_error_is_left_in_both_bands``. The model bench prints the shared and
+       per-sequence IF phase.
    * - 9
      - Band 2 at full IF level is 3 to 7 dB above bands 1 and 3 and swings the tank outside
        its headroom.
@@ -133,7 +141,10 @@ folders.
      - serious
      - The comparison is to be made in the band with the worse image, with a vector-error
        budget for the model of about 0.03 deg.
-     - Not built yet (the model), on the pending list with this rule.
+     - The trim bench compares model and transistors in the band whose transistor image is
+       the worse one (agreement_db, agreement_band) and prints the gap as a vector error
+       (agreement_deg). The row misses on draws trimmed below about -59 dBc, which needs more
+       than the 0.03 deg budget (design failures, Model against transistors).
    * - 16
      - ``m=N`` copies shared one draw with one unit's sigma (the kit divides by
        sqrt(l*w*mult)); every mismatch figure was off.

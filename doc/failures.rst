@@ -338,3 +338,94 @@ inv_8 drivers on the divider's mode lines brought the hops into band 2 from 4.3 
 the stronger _2 flops took 60 ps off the logic delay but left the settling as it was. The hop
 bench at ss_hot got 0.2 ns slower with the lower selector gain in band 3's mode (see the band
 balance note above). The row stays on the pending list with 3.038 ns.
+
+Model, trim and logic
+---------------------
+
+Command benches outside the kit's compatibility mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The trim and headroom benches wrote their own ``.spiceinit`` into the run folder. ngspice reads
+that file instead of the start-up file that signoff points it to, so these runs had no
+``ngbehavior=hsa``. Rerun that way, the divider deck of draw 1 at tt gave -0.034 deg of
+quadrature error where signoff's run of the same deck gave 0.065 deg, so the mismatch draws or
+the model cards differ between the two modes. Every trim and headroom figure of the sign-off of
+commit 03870e8 came from that mode. The command benches now write no ``.spiceinit`` and stop
+when a log says that no compatibility mode was selected.
+
+The image moved with the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The trim bench's window starts 4.5 ns after a hop, while the LO feedthrough is still drifting two
+264 MHz bins from the image. Read through a rectangular window, band 3's image on draw 1 at tt
+went from -53.2 to -63.0 dBc as the window slid in 0.25 ns steps. Through a Hann window it stays
+between -56.0 and -57.7 dBc, and a coherent tone reads the same either way. The image is now
+read through a Hann window. The spurs and the LO feedthrough are still read through the
+rectangular window, as when their rows were first met.
+
+The LO deck left GN at 0
+~~~~~~~~~~~~~~~~~~~~~~~~
+In the first cut of the model's LO deck the trim pins stayed at the last trim segment's code,
+GN = 0, through the 528 MHz segments. The I cell then ran 0.42 dB hot and the model put both
+images near -41 dBc. The deck now returns to (8, 8) before those segments.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+The locked row holds the model within 3 dB of the transistors on every draw at every corner. It
+is missed, after three recorded attempts.
+
+The first model took the LO path through the mixer at a DC IF, one cell at a time, and the IF
+from a divider deck that ran clockwise from the start and counter-clockwise from 20.3 ns. On
+draws 1 to 4 at tt it agreed within 0.07 to 8.48 dB. Its IF windows were not in the state of the
+trim bench's windows: at ss_hot the IF phase was still moving by 0.39 deg between 12.4 and
+16.2 ns.
+
+The second model makes the IF deck follow the trim bench's hops for the same draw and measures
+it in the same windows. It measures the LO path with an exact 528 MHz IF on one cell at a time,
+each cell divided by its own port voltage, so the RF side's errors are in it and each sideband
+gets its own (the two differed by 0.07 deg on draw 1 at tt). The trim bits are still stepped at
+a DC IF, which is fast to settle. Agreement on draws 1 to 4 at tt came to 0.06 to 13.1 dB. The
+large misses were in the first band after the start, where the image read through a
+rectangular window moved by 5 dB from one window position to the next.
+
+The third model is the second with the image read through a Hann window. Agreement was 1.0 to
+6.1 dB at tt and 1.6 to 5.2 dB at ss_hot on draws 1 to 4, and 1.2 to 7.1 dB at ff_cold and 0.4
+to 5.7 dB at ss_cold on draws 1 to 3. Every miss is on a draw trimmed below about -59 dBc,
+where the model's image is a few tenths of a degree of vector error.
+
+Draw 4 at ss_hot at code (8, 6) was taken apart with probe decks (not kept). The model gives
+-57.1 and -60.5 dBc in bands 1 and 3, the whole circuit -67.1 and -65.7 dBc.
+
+* quad_buffer and the core with the tank held at VDD, driven by an exact IF that has the whole
+  circuit's measured IF errors, give -48.6 dBc at the mixer against the model's -48.0 dBc, so
+  the model adds its parts correctly.
+* The same with the real tank gives -58.2 dBc at the tank, against the model's -57.0 dBc.
+* The real divider with the real tank (the whole circuit less out_buffer and hop_logic) gives
+  -64.8 dBc, as the whole circuit does. The real divider with the tank held, each cell's
+  response solved from the two sequences, gives -55.6 dBc.
+* The whole circuit's RF-port waveforms replayed through 1 ohm into the core with the real tank
+  give -65.5 dBc. With the common mode smoothed below 200 MHz they give -65.8 dBc, and with
+  the differential content above 800 MHz removed they give -47.8 dBc.
+* A tone held on the tank at the carrier makes an image current about 80 dB below the carrier
+  current through the switches' output conductance, so that path is not the cause.
+
+So on such draws the image depends on the RF port's differential content above 800 MHz. That is
+the cells' own kickback near twice the LO, which develops across the divider's output impedance
+while the tank swings, and no block deck with a held tank or an ideal IF source carries it.
+The transistor figure itself also moves at these levels. With the band segments lengthened to
+12.5 ns, the image of draw 4 at ss_hot read -62.0 to -66.8 dBc at window starts 0.5 ns apart, so
+even an exact model could not hold 3 dB on draws trimmed that deep. The row stays on the pending
+list with its figure. The model's vector error, printed beside it as agreement_deg, is budgeted
+at 0.03 deg.
+
+hop_logic's setup slack
+~~~~~~~~~~~~~~~~~~~~~~~
+The flow constrains each switch line to arrive 0.75 ns after HOP rises (the hop-settling budget
+at ss_hot) into the switch gates' load, 0.2 pF on DIV_DC, with a 5 % derate. The first run of
+the stock flow missed by 1.702 ns at ss_n40C_1v60. DIV_DC arrived at 2.46 ns: 0.43 ns of clock
+tree, 1.53 ns of clock-to-Q in a set flop and 0.50 ns in the output buffer. The second attempt
+kept DIV_DC and CAP_A as complements so that every register is a clear flop, and left HOP
+without a clock tree, which gave -0.818 ns. The third keeps one register a line, leaves the
+outputs unbuffered and allows only dfrtp_1, which gave -0.732 ns at ss_n40C_1v60, -0.592 ns
+at ss_100C_1v60 and +0.258 ns at ff_n40C_1v95, with hold met and no routing violation. The
+kit's slow views are at 1.60 V, below the IP's 1.71 V, and in them the fastest clear flop and
+driver into 0.2 pF takes 1.235 ns. The transistor-level hop bench at 1.71 V measures 0.73 ns
+from HOP to the last switch line at ss_hot. The row stays on the pending list.

@@ -1,9 +1,11 @@
-"""Datasheet plots from one bands run and one hop run (PNG files in doc/plots/).
+"""Datasheet plots from one signoff run's folders (PNG files in doc/plots/).
 
-    python3 doc/plots.py BANDS_RUN_FOLDER HOP_RUN_FOLDER
+    python3 doc/plots.py BANDS_RUN_FOLDER HOP_RUN_FOLDER MODEL_BENCH_FOLDER TRIM_BENCH_FOLDER
 """
 
+import glob
 import os
+import re
 import sys
 
 import matplotlib
@@ -57,13 +59,54 @@ def hops(folder, note):
     figure.savefig(os.path.join(HERE, "hops.png"), dpi=90)
 
 
+def figure_of(log, name):
+    """A figure printed by a command bench, from its command.log; a missing one stops the plot."""
+    with open(log) as handle:
+        found = re.findall(rf"^{name} = (\S+)$", handle.read(), re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"{log}: no single line for {name}")
+    return float(found[0])
+
+
+def draws(folder, corner):
+    """{draw: command.log} of one corner's mismatch runs in a bench folder."""
+    logs = {}
+    for path in glob.glob(os.path.join(folder, f"{corner}_sample_*", "command.log")):
+        logs[int(path.split("_sample_")[1].split(os.sep)[0])] = path
+    if not logs:
+        raise SystemExit(f"{folder}: no {corner} draws")
+    return dict(sorted(logs.items()))
+
+
+def images(model_folder, trim_folder, note):
+    corners = ("tt", "ss_cold", "ss_hot", "ff_cold")
+    figure, axes = plt.subplots(1, len(corners), figsize=(8.0, 3.2), sharey=True)
+    for axis, corner in zip(axes, corners):
+        untrimmed = {draw: figure_of(log, "image_dbc") for draw, log in draws(model_folder, corner).items()
+                     if draw <= 20}
+        trimmed = {draw: figure_of(log, "image_dbc") for draw, log in draws(trim_folder, corner).items()}
+        axis.plot(list(untrimmed), list(untrimmed.values()), "o", markersize=3, label="untrimmed, model")
+        axis.plot(list(trimmed), list(trimmed.values()), "s", markersize=3, label="trimmed, transistors")
+        axis.axhline(-38, color="C0", linewidth=0.6, linestyle="--")
+        axis.axhline(-42, color="C1", linewidth=0.6, linestyle="--")
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("draw")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("image, worse band (dBc)")
+    axes[0].legend(fontsize=7, loc="lower left")
+    figure.suptitle(f"Image before and after the model's code, {note}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "images.png"), dpi=90)
+
+
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 5:
         print(__doc__, file=sys.stderr)
         return 2
     os.makedirs(HERE, exist_ok=True)
     spectra(sys.argv[1], "mixer_core extracted, tt")
     hops(sys.argv[2], "mixer_core extracted, tt")
+    images(sys.argv[3], sys.argv[4], "mixer_core extracted")
     return 0
 
 

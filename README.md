@@ -88,9 +88,10 @@ line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
 
 ## Getting started
 
-The project needs ngspice, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command, on the PATH. signoff is a needed tool: it runs the
-benches, DRC, LVS and extraction, and judges every row.
+The project needs ngspice, Magic, netgen, KLayout, Yosys, OpenROAD-flow-scripts under
+`$FLOW_HOME`, Icarus Verilog, Verilator and the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command, on the PATH. signoff is a needed tool: it runs the benches, DRC, LVS
+and extraction, and judges every row. Only a last line of `SIGNOFF PASS` is signed off.
 
 ```
 make setup            # Python packages: numpy, pytest, matplotlib, gdstk
@@ -99,22 +100,26 @@ make typical test     # draws mixer_core, runs the whole circuit at tt (bands 1,
 
 `make typical` writes `build/gds/mixer_core.gds`, then runs the `bands` bench at the typical
 corner on the extracted core and prints its figures (bands produced, output swing, power, each
-band's tank amplitude and worst line, start-up). `make test` runs the measurement tests
-(`python3 -m pytest -q tests`). `make hop`, `make divider`, `make trim` and `make headroom` run
-the other benches at tt, `make core-signoff` checks the drawn core, `make crossed` runs the
-crossed corners, and `make signoff` runs the whole sign-off. CI (`.ci/run`) installs what it
-needs, runs the tests and signs off every configuration in `signoff/`.
+band's tank amplitude and worst line, start-up). `make test` runs the unit tests
+(`python3 -m pytest -q tests`). `make hop`, `make divider`, `make model`, `make trim` and
+`make headroom` run the other benches at tt, `make logic` runs hop_logic's testbench and reset
+test, `make flow` takes hop_logic through the stock OpenROAD flow, `make core-signoff` checks
+the drawn core, `make crossed` runs the crossed corners, and `make signoff` runs the whole
+sign-off. CI (`.ci/run`) installs what it needs, runs the tests and signs off every
+configuration in `signoff/`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and `cicada_hop.spice`, the whole circuit |
+| `rtl/` | hop_logic in SystemVerilog, with the pins, decode and reset of `circuit/hop_logic.spice` |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for hop_logic |
 | `layout/` | `mixer_core.py`, the gdstk script that draws mixer_core, and its plot script |
-| `benches/` | ngspice testbenches: `bands`, `hop`, `divider` and the core's own deck |
-| `cicada/` | measurement code (coherent DFT, settling, quadrature error) and the command benches (trim, headroom) |
+| `benches/` | ngspice testbenches (`bands`, `hop`, `divider`, the model's block decks, the core's deck) and the logic's testbenches |
+| `cicada/` | measurement code, the error and noise model, and the command benches (model, trim, headroom, logic, flow) |
 | `sizing/` | the gm/ID and CML delay table generator |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `corners/` | the crossed corners, run outside CI |
-| `tests/` | measurement tests, test inputs (`cases/`) and planted faults (`faults/`) |
+| `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | datasheet, design review, design failures, plots and the plot script |
