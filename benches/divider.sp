@@ -78,7 +78,7 @@ VGN0 gn0 0 0
 
 .control
 set num_threads=1
-tran 8p 31.3n 0 8p
+tran 10p 31.3n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata divider.txt v(if_ip) v(if_in) v(if_qp) v(if_qn) v(div_ccw) i(vdiv) v(tail_i) v(tail_q)

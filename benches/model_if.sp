@@ -75,7 +75,7 @@ VGN0 gn0 0 0
 .save v(if_ip) v(if_in) v(if_qp) v(if_qn)
 .control
 set num_threads=1
-tran 20p 28.3n 0 20p
+tran 30p 28.3n 0 30p
 set wr_singlescale
 set wr_vecnames
 wrdata model_if.txt v(if_ip) v(if_in) v(if_qp) v(if_qn)

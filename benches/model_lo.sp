@@ -72,7 +72,7 @@ VGN0 gn0 0 pwl(0 0 4.48n 0 4.50n {vdd} 5.23n {vdd} 5.25n 0)
 
 .control
 set num_threads=1
-tran 5p 16.0758n 0 5p
+tran 6p 16.0758n 0 6p
 set wr_singlescale
 set wr_vecnames
 wrdata model_lo.txt i(vtp) i(vtn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(if_ip) v(if_in) v(if_qp) v(if_qn)

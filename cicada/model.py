@@ -41,7 +41,8 @@ TRIMMED_PASS_DBC = -45.0
 # IF deck: the divider follows the trim bench's hops for the draw, and each sideband band is
 # measured over the trim bench's window, so the IF has the same history in both
 IF_SIGNALS = ("v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)")
-IF_STEP = "20p"
+# 30 ps against 20 ps moved the IF phase by 0.0014 deg (ss_hot, draw 4)
+IF_STEP = "30p"
 IF_HARMONICS = (2, 3, 4, 5)
 
 # LO deck: trim segments of 0.75 ns at a DC IF, each measured over its last two LO periods,

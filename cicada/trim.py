@@ -22,9 +22,9 @@ from cicada.waves import MeasurementError, read_wrdata
 CARRIER_HZ = {1: 3.432e9, 2: 3.960e9, 3: 4.488e9}
 IMAGE_HZ = {1: 4.488e9, 2: None, 3: 3.432e9}
 
-# 7 ps against 5 ps: spurs within 0.2 dB (ff_cold draws 1 to 8, ss_hot draw 11), hop times
-# within 1 ps, 20 % less CPU
-STEP_S = 7e-12
+# 8 ps against 7 ps: spurs within 0.13 dB, images within 0.06 dB and hop times equal (ss_hot
+# draws 3 and 11); 7 ps against 5 ps had moved spurs by up to 0.2 dB
+STEP_S = 8e-12
 
 # The divider's latches start off their metastable point
 NODESET = ".nodeset v(xdut.xdiv.master_p)=1.8 v(xdut.xdiv.master_n)=1.3"

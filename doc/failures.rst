@@ -370,7 +370,7 @@ images near -41 dBc. The deck now returns to (8, 8) before those segments.
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 The locked row holds the model within 3 dB of the transistors on every draw at every corner. It
-is missed, after three recorded attempts.
+is missed after the four attempts below.
 
 The first model took the LO path through the mixer at a DC IF, one cell at a time, and the IF
 from a divider deck that ran clockwise from the start and counter-clockwise from 20.3 ns. On
@@ -391,7 +391,17 @@ The third model is the second with the image read through a Hann window. Agreeme
 to 5.7 dB at ss_cold on draws 1 to 3. Every miss is on a draw trimmed below about -59 dBc,
 where the model's image is a few tenths of a degree of vector error.
 
-Draw 4 at ss_hot at code (8, 6) was taken apart with probe decks (not kept). The model gives
+In the sign-off run with the third model, 12 of the 20 draws at ff_cold missed, draw 14 by
+21.1 dB: the model chose (8, 12) and promised -70.2 dBc in band 1, and the transistors gave
+-49.1 dBc. At ff_cold the IF is 306 mV at the RF port and the RF pairs compress, so a 0.16 dB
+difference between the I and Q ports reaches the mixer's output much reduced. The LO deck drove
+both cells at the mean amplitude and scaled each cell's output linearly with its port voltage,
+so the model saw the whole 0.16 dB and trimmed against it with GN. The fourth model drives each
+cell at its own port's amplitude from the IF deck. On that draw it now gives -48.95 and
+-51.81 dBc at (8, 12) against the transistors' -49.06 and -53.65 dBc, and it chooses (8, 9).
+
+Draw 4 at ss_hot at code (8, 6) was taken apart with probe decks (not kept), with the third
+model. The model gives
 -57.1 and -60.5 dBc in bands 1 and 3, the whole circuit -67.1 and -65.7 dBc.
 
 * quad_buffer and the core with the tank held at VDD, driven by an exact IF that has the whole

@@ -71,7 +71,7 @@ def test_band_select_rewrites_sources_and_run_length():
     text = band_select(deck, schedule, stop)
     assert "pulse" not in text
     assert text.count("pwl(") == 3
-    assert f"tran 7p {stop * 1e9:.4f}n 0 7p" in text
+    assert f"tran 8p {stop * 1e9:.4f}n 0 8p" in text
     with pytest.raises(MeasurementError):
         band_select(deck.replace("VB0 band0_s 0 0\n", ""), schedule, stop)
 
