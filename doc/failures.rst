@@ -359,7 +359,10 @@ The trim bench's window starts 4.5 ns after a hop, while the LO feedthrough is s
 went from -53.2 to -63.0 dBc as the window slid in 0.25 ns steps. Through a Hann window it stays
 between -56.0 and -57.7 dBc, and a coherent tone reads the same either way. The image is now
 read through a Hann window. The spurs and the LO feedthrough are still read through the
-rectangular window, as when their rows were first met.
+rectangular window, as when their rows were first met. The same change moved mixer_core's own
+row, whose window also follows a start from the operating point: at ff_cold it read -84.17 dBc
+through the rectangular window and reads -91.82 dBc now, while ss_hot, at -86.31 dBc, is now
+its worst corner.
 
 The LO deck left GN at 0
 ~~~~~~~~~~~~~~~~~~~~~~~~
