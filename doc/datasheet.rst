@@ -78,16 +78,15 @@ Trim
 ----
 
 PH steers LO_I's tail current between its I and -Q pairs, and GN adds tail current to LO_I.
-Measured through the mixer (model bench, nominal), one PH code turns the LO path by TRIM_PH deg
-and one GN code moves its gain by TRIM_GN dB, with code 8 untrimmed, so the range is about
-+/-4 deg and +/-0.4 dB. Both are monotonic. One code serves bands 1 and 3, because the trim acts
+Measured through the mixer (model bench, nominal), one PH code turns the LO path by 0.51 deg
+and one GN code moves its gain by 0.041 dB (tt), with code 8 untrimmed, so the range is about
++/-4 deg and +/-0.3 dB. Both are monotonic. One code serves bands 1 and 3, because the trim acts
 on the LO, which both bands share. An IF error shared by both divider sequences enters the two
 bands with opposite signs, so no code removes it.
 
 The code is chosen by the error model, ``cicada/model.py``, from three short block decks of the
 part's own draw. It tries all 256 (PH, GN) pairs and keeps the one that gives the lower worse
-band. On silicon the same search would run on measured block errors, and a start-up calibration
-is later work.
+band. A start-up calibration search for the codes is later work.
 
 Error and noise model
 ---------------------
@@ -121,7 +120,7 @@ decks keep the top's instance order, so draw k is the same devices as in the who
 The spur prediction covers the LO, the IF's second to fifth harmonics and the LO's third
 harmonic, each through the tank and out_buffer. The phase-noise floor is an estimate: ngspice has
 no periodic noise analysis, so the switching mixer's noise is taken as the mean of two frozen LO
-phases. A model run takes about MODEL_CPU s of CPU.
+phases. A model run takes about 19 s of CPU.
 
 The model's known limit is the RF port. On draws that trim below about -59 dBc the transistor
 image depends on the cells' own kickback near twice the LO, developed across the divider's
@@ -141,10 +140,12 @@ the switch gates' load and a 5 % derate.
 Performance
 -----------
 
-All rows are from one ``signoff run`` of commit 03870e8 (benches bands, hop, divider, trim and
-headroom), VDD and temperature as in each corner: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C),
-ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Mismatch figures are over the fixed draws 1
-to 20. The divider bench loads the divider with the extracted core.
+All rows are from the ``signoff run`` inside the clean-clone ``.ci/run`` of commit 976ade1
+(benches bands, hop, divider, model, trim, headroom, logic and flow), VDD and temperature as in
+each corner: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold
+(1.89 V, -40 C). Mismatch figures are over the fixed draws 1 to 20. The divider bench loads the
+divider with the extracted core. Rows marked model come from the error model's block decks,
+the others from the transistors of the whole circuit.
 
 .. list-table::
    :header-rows: 1
@@ -186,10 +187,10 @@ to 20. The divider bench loads the divider with the extracted core.
      - 2.28
      - at most 3
    * - Hop settling, worst of the 20 draws (ns)
-     - 2.62
-     - 3.37
-     - 3.80
-     - 6.48
+     - 2.76
+     - 3.39
+     - 3.40
+     - 2.78
      - at most 3 (own row)
    * - HOP to the last switch line at 50 % (ns)
      - 0.52
@@ -222,22 +223,76 @@ to 20. The divider bench loads the divider with the extracted core.
      - -27.9
      - at most -28 (own row)
    * - Highest other spur, worst of 20 draws (dBc)
-     - -35.6
-     - -28.2
-     - -26.9
-     - -31.7
+     - -35.8
+     - -28.7
+     - -28.0
+     - -31.2
      - at most -26
    * - LO feedthrough, worst of 20 draws (dBc)
-     - -35.6
-     - -28.2
-     - -26.9
-     - -36.3
+     - -35.8
+     - -28.7
+     - -28.0
+     - -35.4
      - -40 (stretch, tt)
-   * - Untrimmed image at the output, worst of 20 draws (dBc)
-     - -46.6
-     - -44.8
-     - -45.9
-     - -43.7
+   * - Image before trim, worst band, worst of 20 draws, model (dBc)
+     - -46.3
+     - -44.2
+     - -44.6
+     - -42.1
+     - at most -38
+   * - Image after the model's code, worst band, worst of 20 draws (dBc)
+     - -51.4
+     - -48.7
+     - -47.2
+     - -48.7
+     - at most -42 (tt)
+   * - Image before / after trim, median of 20 draws (dBc)
+     - -53.7 / -60.6
+     - -52.1 / -57.1
+     - -52.5 / -57.1
+     - -49.4 / -57.3
+     - 
+   * - Model against transistors, worse band, worst of 20 draws (dB)
+     - 8.26
+     - 14.35
+     - 12.80
+     - 4.91
+     - at most 3
+   * - Draws over 3 dB / median gap (dB)
+     - 6 / 1.89
+     - 8 / 2.17
+     - 6 / 1.53
+     - 10 / 2.43
+     - 
+   * - Model's vector error, median of 20 draws (deg)
+     - 0.078
+     - 0.122
+     - 0.091
+     - 0.082
+     - 0.03 budget
+   * - Chosen codes over the 20 draws, PH / GN
+     - 7 to 9 / 5 to 11
+     - 7 to 9 / 3 to 12
+     - 7 to 9 / 4 to 12
+     - 7 to 9 / 6 to 10
+     - 
+   * - PH / GN step through the mixer, median (deg / dB)
+     - 0.51 / 0.043
+     - 0.53 / 0.035
+     - 0.41 / 0.039
+     - 0.71 / 0.037
+     - 
+   * - Worst spur predicted by the model, worst of 20 draws (dBc)
+     - -33.3
+     - -27.8
+     - -28.5
+     - -30.8
+     - 
+   * - Phase-noise floor at 100 MHz offset, band 1 / 3, median, estimate (dBc/Hz)
+     - -152.4 / -153.3
+     - -152.1 / -153.8
+     - -148.5 / -150.1
+     - -154.0 / -154.8
      - 
    * - Third carrier harmonic at the output, worst band (dBc)
      - -46.5
@@ -269,13 +324,24 @@ offset. At ff_cold the worst line in band 1 is the product at 5544 MHz (LO plus 
 IF), and in band 3 the output stage's own third harmonic. Every spur figure includes the whole
 264 MHz grid up to 13.5 GHz apart from the carrier and the image.
 
-mixer_core on its own (core bench, exact quadrature drive through 390 ohm LO and 2 kohm IF
-sources, band 1) gives an image of -86.7 dBc at tt and -84.2 dBc at ff_cold.
+The model's yield at tt (stretch row) is 200 of 200 draws predicted below -45 dBc after trim,
+the worst at -45.9 dBc. mixer_core on its own (core bench, exact quadrature drive through
+390 ohm LO and 2 kohm IF sources, band 1, ``signoff run signoff/mixer_core.toml`` in the same CI
+run) gives an image of -87.3 dBc at tt, -87.9 dBc at ss_cold, -86.3 dBc at ss_hot and
+-91.8 dBc at ff_cold.
+
+hop_logic (logic and flow benches, same run) passes its self-checking testbench (219 checks, no
+failure, the same on the routed gate-level netlist) and its reset test (504 samples, no X or Z
+on an output). Routed by the stock flow, it has no routing or antenna violation. Its hold slack
+is +0.221, +0.212 and +0.079 ns at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95. Its setup
+slack against the 0.75 ns budget is -0.592, -0.732 and +0.258 ns there, because the kit's slow
+views are at 1.60 V, below the IP's 1.71 V. At transistor level on 1.71 V the switch lines are
+at most 0.76 ns after HOP (hop bench).
 
 Plots
 -----
 
-The plots are made by ``doc/plots.py`` from the tt folders of the bands and hop runs.
+The plots are made by ``doc/plots.py`` (``make plots``) from the folders of one sign-off run.
 
 .. image:: plots/spectrum.png
 
@@ -285,12 +351,11 @@ Output spectrum of the three bands at tt, each over one 3.788 ns window (bands b
 
 Output and switch lines over the six hops at tt (hop bench, same run).
 
+.. image:: plots/images.png
+
+Worse band's image on each draw before trim (model) and after the model's code (transistors),
+with the -38 and -42 dBc limits (model and trim benches, same run).
+
 .. image:: plots/mixer_core.png
 
 mixer_core as drawn by ``layout/mixer_core.py``.
-
-Not characterised yet
----------------------
-
-The trimmed image, the model's predictions and its phase-noise estimate, and the logic's RTL
-are not built yet. See the pending list.

@@ -54,9 +54,10 @@ folders.
      - The output buffer is now linear (see case 14), and the model takes the tank's and
        out_buffer's response from an AC run of the top-order prefix at each band's bank
        setting (small signal, so not at the carrier's level).
-     - The trim bench prints the image at TANK and at OUT side by side. They differ by 0.3 dB
-       or less on the draws read; the model's own misses are in the model_agreement note of
-       the design failures.
+     - The trim bench prints the image at TANK and at OUT side by side. Over the 160 band
+       images of the CI run of commit 976ade1 they differ by a median of 0.29 dB, and by more
+       than 1 dB on 18 of them, all 52 dBc or more below the carrier. The model's own misses
+       are in the design failures (Model against transistors).
    * - 5
      - Spur and hop rows without mismatch never see LO feedthrough, which needs an offset to
        exist.

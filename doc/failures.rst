@@ -394,14 +394,18 @@ The third model is the second with the image read through a Hann window. Agreeme
 to 5.7 dB at ss_cold on draws 1 to 3. Every miss is on a draw trimmed below about -59 dBc,
 where the model's image is a few tenths of a degree of vector error.
 
-In the sign-off run with the third model, 12 of the 20 draws at ff_cold missed, draw 14 by
-21.1 dB: the model chose (8, 12) and promised -70.2 dBc in band 1, and the transistors gave
+In a sign-off run with the third model (stopped after its trim runs), 12 of the 20 draws at
+ff_cold missed, draw 14 by 21.1 dB: the model chose (8, 12) and promised -70.2 dBc in band 1, and the transistors gave
 -49.1 dBc. At ff_cold the IF is 306 mV at the RF port and the RF pairs compress, so a 0.16 dB
 difference between the I and Q ports reaches the mixer's output much reduced. The LO deck drove
 both cells at the mean amplitude and scaled each cell's output linearly with its port voltage,
 so the model saw the whole 0.16 dB and trimmed against it with GN. The fourth model drives each
 cell at its own port's amplitude from the IF deck. On that draw it now gives -48.95 and
 -51.81 dBc at (8, 12) against the transistors' -49.06 and -53.65 dBc, and it chooses (8, 9).
+In the CI run of commit 976ade1 the fourth model agrees within 3 dB on 50 of the 80 draws. The
+worst gaps are 8.26 dB at tt, 14.35 dB at ss_cold, 12.80 dB at ss_hot and 4.91 dB at ff_cold,
+all on draws trimmed to between -52 and -70 dBc, and the median vector error is 0.08 to 0.12 deg
+against the 0.03 deg budget.
 
 Draw 4 at ss_hot at code (8, 6) was taken apart with probe decks (not kept), with the third
 model. The model gives

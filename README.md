@@ -6,7 +6,8 @@ clock into 528 MHz quadrature, mixes it with a 3960 MHz quadrature LO in one sin
 mixer, and gives the three Band Group 1 carriers (3432, 3960 and 4488 MHz) on a differential
 output. A hop between carriers is to settle within 3 ns (2.56 ns at tt, 3.04 ns at the slow
 corners so far). The image sideband is held down by matching in the quadrature paths and by a
-phase and gain trim on the LO.
+phase and gain trim on the LO, whose one code for both bands is chosen by an error model built
+from short block simulations.
 
 ```
  LOI±, LOQ± ──► quad_buffer ──LO_I±, LO_Q±──► ┌────────── mixer_core ──────────┐
@@ -26,12 +27,13 @@ each carrier.
 ## Results
 
 mixer_core (the two Gilbert cells and the band bank) is drawn. Every whole-circuit bench
-(bands, hop, trim, headroom) simulates its C-only extraction, and the divider bench loads the
-divider with it too. The other blocks are simulated from their schematics. All figures below
-come from one `signoff run signoff/cicada_hop.toml` of commit 03870e8 in ngspice 45 (the commits
-after it change no circuit, bench or configuration), at the four locked corners (tt, ss_cold, ss_hot, ff_cold), with
+(bands, hop, trim, headroom) simulates its C-only extraction, and the divider bench and the
+model's block decks load their blocks with it too. The other blocks are simulated from their
+schematics, and hop_logic also runs as RTL and through the stock OpenROAD flow. All figures
+below come from the `signoff run signoff/cicada_hop.toml` inside one clean-clone `.ci/run` of
+commit 976ade1 in ngspice 45, at the four locked corners (tt, ss_cold, ss_hot, ff_cold), with
 mismatch over the fixed draws 1 to 20 where a row says so. The core's own row comes from
-`signoff run signoff/mixer_core.toml` of the same circuit.
+`signoff run signoff/mixer_core.toml` in the same run.
 
 | Row of the specification | Limit | Result | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -41,18 +43,24 @@ mismatch over the fixed draws 1 to 20 where a row says so. The core's own row co
 | Hop settling, worst of 6 hops | at most 3 ns | 3.038 ns (2.561 at tt) | ss_cold | hop | missed |
 | Divider quadrature error, clockwise, sigma of 20 draws | at most 0.8 deg | 0.459 deg | ss_cold | divider | met |
 | Divider quadrature error, counter-clockwise, sigma of 20 draws | at most 0.8 deg | 0.473 deg | ss_cold | divider | met |
-| Highest other spur, worst of 20 draws | at most -26 dBc | -26.93 dBc (LO in band 3) | ss_hot, draw 11 | trim | met |
-| LO feedthrough, worst of 20 draws (stretch) | at most -40 dBc | -35.62 dBc | tt, draw 11 | trim | missed |
-| Image before trim, worst of 20 draws (model) | at most -38 dBc | not built | | model | open |
-| Image after trim (transistors, extracted) | at most -42 dBc | not built | | trim | open |
-| Model against transistors | at most 3 dB | not built | | trim | open |
-| Logic bench, reset test, slack and routing | | not built | | logic, flow | open |
+| Image before trim, worst band, worst of 20 draws (model) | at most -38 dBc | -42.09 dBc (-46.28 at tt) | ff_cold, draw 2 | model | met |
+| Image after the model's one code, worst band, 20 draws (transistors) | at most -42 dBc | -51.42 dBc | tt, draw 2 | trim | met |
+| Model against transistors, worse band, every draw and corner | at most 3 dB | 14.35 dB (30 of 80 draws over) | ss_cold, draw 1 | trim | missed |
+| Highest other spur, worst of 20 draws | at most -26 dBc | -27.96 dBc (LO in band 3) | ss_hot, draw 3 | trim | met |
+| Model yield after trim, 200 draws (stretch) | at least 0.99 below -45 dBc | 1.00 (worst -45.89 dBc) | tt | model | met |
+| LO feedthrough, worst of 20 draws (stretch) | at most -40 dBc | -35.80 dBc | tt, draw 12 | trim | missed |
+| Logic testbench failures | 0 | 0 of 219 checks | RTL | logic | met |
+| Unknown outputs after reset (Icarus) | 0 | 0 of 504 samples | RTL | logic | met |
+| Setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | -0.732 ns | ss_n40C_1v60 | flow | missed |
+| Hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | +0.079 ns | ff_n40C_1v95 | flow | met |
+| Routing and antenna violations | 0 | 0 | routed | flow | met |
 
 The project's own rows guard the review's cases. All use the extracted core except
-divider_hd3, which comes from the divider bench.
+divider_hd3, which comes from the divider bench, and trim_centre, which comes from the model.
 
 | Own row | Limit | Result | Where | Bench | Status |
 |---|---|---|---|---|---|
+| LO path error at the untrimmed code, nominal | at most 0.5 deg | 0.108 deg | tt | model | met |
 | Third carrier harmonic at the output | at most -26 dBc | -37.34 dBc | ff_cold | bands | met |
 | Mixer Vds - Vdsat, lowest instant | at least 0.05 V | 0.082 V | ss_hot | headroom | met |
 | VDD less the IREF pin voltage | at least 0.35 V | 0.864 V | ss_cold | bands | met |
@@ -61,30 +69,37 @@ divider_hd3, which comes from the divider bench.
 | Rise of any line from TANK to OUT | at most 1 dB | 15.31 dB (13464 MHz) | ff_cold, band 3 | bands | missed |
 | Steady period ripple, worst band | at most 0.5 % | 0.743 % | ff_cold, band 1 | hop | missed |
 | IF third harmonic at the RF port, worst of 20 draws | at most -28 dBc | -27.88 dBc | ff_cold, draw 15 | divider | missed |
-| Hop settling on the 20 draws, five HOP offsets | at most 3 ns | 6.478 ns (38 of 80 draws over) | ff_cold, draw 7 | trim | missed |
-| Highest other spur, 3 dB margin | at most -29 dBc | -26.93 dBc | ss_hot, draw 11 | trim | missed |
-| mixer_core image under exact quadrature drive | at most -90 dBc | -84.17 dBc | ff_cold | core | missed |
+| Hop settling on the 20 draws, five HOP offsets | at most 3 ns | 3.403 ns (35 of 80 draws over) | ss_hot, draw 10 | trim | missed |
+| Highest other spur, 3 dB margin | at most -29 dBc | -27.96 dBc | ss_hot, draw 3 | trim | missed |
+| mixer_core image under exact quadrature drive | at most -90 dBc | -86.31 dBc | ss_hot | core | missed |
 
-For reference, the untrimmed image at the output on the 20 draws (trim bench, code 8 and 8) is
-at worst -46.6 dBc at tt and -43.7 dBc at ff_cold. mixer_core passes DRC in the kit's KLayout
-deck and in Magic, LVS in netgen and its extraction, and its layout fault fails LVS as it must.
-The failure notes in `doc/failures.rst` hold the attempts behind each miss.
+The model chose PH codes 7 to 9 and GN codes 3 to 12 over the 80 draws. It agrees with the
+transistors within 3 dB on 50 of the 80 draws. The 30 misses are draws trimmed to between -52
+and -70 dBc, where the gap is 0.04 to 0.47 deg of vector error against the model's 0.03 deg
+budget, and the design failures note explains why the block decks cannot follow there. Its
+phase-noise floor, an estimate from .noise, has medians of -148.5 to -154.8 dBc/Hz at 100 MHz
+offset over the corners and bands. mixer_core
+passes DRC in the kit's KLayout deck and in Magic, LVS in netgen and its extraction, and its
+layout fault fails LVS as it must. The four planted faults (two in circuits, one of them moving
+the model's trim_centre figure, one in the layout and one in the logic) are each caught. The
+failure notes in `doc/failures.rst` hold the attempts behind each miss.
 
 Each block's shortest bench was also run once at five crossed corners (ss at 85 C with
 resistors and capacitors low, ff at -40 C with them high, ff at 85 C and 1.71 V, tt at -40 C and
-at 85 C; `make crossed`, same commit). All three bands come out at each of them, the swing is
-469.8 mVpp or more and the divider's HD3 -32.4 dBc or lower. What misses there is on the pending
-list: mixer headroom 0.0395 V at ss_hot with low resistors and capacitors, power 42.38 and
-42.94 mW at the two hot corners, and the own rows that also miss at the locked corners.
+at 85 C; `make crossed` on commit 976ade1's circuit and benches). All three bands come out at
+each of them. What misses there is on the pending list: mixer headroom 0.0393 V at ss_hot with
+low resistors and capacitors, power 42.38 and 42.94 mW at the two hot corners, the core's image
+at four of the five, and the own rows that also miss at the locked corners.
 
-The sign-off took 15.2 minutes on 8 cores here (110.6 CPU minutes). By bench, the CPU was 71 min
-for the 80 trim runs (53 s each), 25 min for the 80 divider runs (19 s each), 9.2 min for the 4
-hop runs, 5.3 min for the 4 bands runs and 1.2 min for the 4 headroom runs. The fault rerun and
-mixer_core's checks add about 1.2 minutes. The whole `.ci/run` took 14.2 minutes in a clean clone
-here, with an empty HOME.
+The whole `.ci/run` took 29.9 minutes in a clean clone here, with an empty HOME, on 8 cores
+(217 CPU minutes). By bench: 261 model runs at about 19 s, 80 trim runs at about 72 s (each
+with its own model run), 80 divider runs at about 16 s, 4 hop runs at about 120 s, 4 bands runs
+at about 90 s, 4 headroom runs at about 16 s, one flow run of about 91 s on two cores, the
+logic bench under a second, and 89 s of fault reruns. These are wall times a run, with all
+cores busy.
 
-Everything not yet met or not yet built is in `signoff/pending`, which CI prints. Only a last
-line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on that list.
+Everything not yet met is in `signoff/pending`, which CI prints. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on that list.
 
 ## Getting started
 
