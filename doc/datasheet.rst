@@ -122,7 +122,7 @@ harmonic, each through the tank and out_buffer. The phase-noise floor is an esti
 no periodic noise analysis, so the switching mixer's noise is taken as the mean of two frozen LO
 phases. A model run takes about 19 s of CPU.
 
-The model's known limit is the RF port. On draws that trim below about -59 dBc the transistor
+The model's known limit is the RF port. On many draws trimmed below about -52 dBc the transistor
 image depends on the cells' own kickback near twice the LO, developed across the divider's
 output impedance while the tank swings, which the block decks do not carry (design failures,
 Model against transistors).
@@ -132,8 +132,8 @@ Logic
 
 hop_logic (``rtl/hop_logic.sv``, and ``circuit/hop_logic.spice`` at transistor level) decodes BAND
 and registers the five switch lines on the rising edge of HOP. RST_N clears the registers at
-once to band 2. DIV_DC and CAP_A are held as their complements so that every register is a
-clear flop. The flow script takes it through the stock OpenROAD flow on sky130hd with a 3 ns
+once to band 2. In the RTL, DIV_DC and CAP_A are held as their complements so that every
+register is a clear flop. The flow script takes it through the stock OpenROAD flow on sky130hd with a 3 ns
 HOP period, BAND settled 1 ns before HOP, a 0.75 ns budget from HOP to each switch line into
 the switch gates' load and a 5 % derate.
 

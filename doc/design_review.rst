@@ -144,8 +144,9 @@ folders.
        budget for the model of about 0.03 deg.
      - The trim bench compares model and transistors in the band whose transistor image is
        the worse one (agreement_db, agreement_band) and prints the gap as a vector error
-       (agreement_deg). The row misses on draws trimmed below about -59 dBc, which needs more
-       than the 0.03 deg budget (design failures, Model against transistors).
+       (agreement_deg). The row misses on 30 of 80 draws, all trimmed to between -52 and
+       -70 dBc, with a median vector error of 0.08 to 0.12 deg against the 0.03 deg budget
+       (design failures, Model against transistors).
    * - 16
      - ``m=N`` copies shared one draw with one unit's sigma (the kit divides by
        sqrt(l*w*mult)); every mismatch figure was off.
