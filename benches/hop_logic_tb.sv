@@ -103,6 +103,19 @@ module hop_logic_tb;
     wait_until(rise + PERIOD - SETUP);
   endtask
 
+  // The hop two periods after the edge that rise marks, and the wait up to the next BAND change
+  task automatic hop_after_release(input real rise, input logic [1:0] to, input string what);
+    wait_until(rise + 2 * PERIOD);
+    watch = 0;
+    hop = 1;
+    wait_until(rise + 2 * PERIOD + SETTLE);
+    check(expected(to), what);
+    watch = 1;
+    wait_until(rise + 2.5 * PERIOD);
+    hop = 0;
+    wait_until(rise + 3 * PERIOD - SETUP);
+  endtask
+
   // RST_N falls at HOP rising plus offset while BAND asks for a hop from band `from` to `to`.
   // Reset is held over one more HOP edge and released between edges, with HOP high or low.
   task automatic reset_across_edge(input real offset, input logic [1:0] from, input logic [1:0] to,
@@ -153,15 +166,7 @@ module hop_logic_tb;
     wait_until(rise + 38.0);
     check(RESET_STATE, "released between edges");
 
-    wait_until(rise + 2 * PERIOD);
-    watch = 0;
-    hop = 1;
-    wait_until(rise + 2 * PERIOD + SETTLE);
-    check(expected(to), "first hop after release");
-    watch = 1;
-    wait_until(rise + 2.5 * PERIOD);
-    hop = 0;
-    wait_until(rise + 3 * PERIOD - SETUP);
+    hop_after_release(rise, to, "first hop after release");
   endtask
 
   // RST_N is asserted between edges and released at HOP rising plus offset
@@ -201,15 +206,7 @@ module hop_logic_tb;
     wait_until(rise + 1.5 * PERIOD);
     hop = 0;
 
-    wait_until(rise + 2 * PERIOD);
-    watch = 0;
-    hop = 1;
-    wait_until(rise + 2 * PERIOD + SETTLE);
-    check(expected(to), "first whole period after release");
-    watch = 1;
-    wait_until(rise + 2.5 * PERIOD);
-    hop = 0;
-    wait_until(rise + 3 * PERIOD - SETUP);
+    hop_after_release(rise, to, "first whole period after release");
   endtask
 
   // Every ordered pair of codes, hop after hop

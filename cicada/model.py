@@ -15,7 +15,6 @@ DC IF. The image is then shaped by the tank and out_buffer, taken from an AC run
 
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 
@@ -161,24 +160,15 @@ def if_windows(schedule):
 
 def if_deck(schedule, stop_s):
     """The IF deck with the mode lines and run length of a trim schedule."""
-    text = spice.deck_text("model_if.sp")
-    for line in mode_sources(schedule):
-        name = line.split()[0]
-        text, count = re.subn(rf"^{name} .*$", line, text, flags=re.MULTILINE)
-        if count != 1:
-            raise ModelError(f"the IF deck has no single {name} source")
-    text, count = re.subn(r"^tran \S+ \S+ 0 \S+$", f"tran {IF_STEP} {stop_s * 1e9:.4f}n 0 {IF_STEP}", text,
-                          flags=re.MULTILINE)
-    if count != 1:
-        raise ModelError("the IF deck has no single tran line")
-    return text
+    text = spice.set_sources(spice.deck_text("model_if.sp"), mode_sources(schedule), "the IF deck")
+    return spice.set_tran(text, IF_STEP, stop_s, "the IF deck")
 
 
 def if_ports(t, waves, windows):
     ports = {}
+    in_phase = waves["v(if_ip)"] - waves["v(if_in)"]
+    quadrature = waves["v(if_qp)"] - waves["v(if_qn)"]
     for sequence, t0 in windows.items():
-        in_phase = waves["v(if_ip)"] - waves["v(if_in)"]
-        quadrature = waves["v(if_qp)"] - waves["v(if_qn)"]
         _, spectrum_i = spectrum(t, in_phase, t0)
         _, spectrum_q = spectrum(t, quadrature, t0)
         pins = [spectrum(t, waves[name], t0)[1][0].real for name in IF_SIGNALS]
@@ -309,14 +299,18 @@ def parallel_tank(q, f0_hz):
     return lambda f_hz: 1.0 / (1.0 + 1j * q * (f_hz / f0_hz - f0_hz / f_hz))
 
 
+def shaping_db(blocks, band, node="out"):
+    """Image against carrier through the tank (node "tank") or the tank and out_buffer ("out")."""
+    response = blocks.responses[band]
+    return suppression_db(lambda f: response.at(f, node), CARRIER_HZ[band], IMAGE_HZ[band])
+
+
 def band_image(blocks, code, band, node="out"):
     """Image against carrier of band 1 or 3 at TANK or OUT, dBc."""
     sequence = SEQUENCE[band]
     gain_db, phase_deg = band_error(lo_error(blocks.lo_path, code, IMAGE_SIDEBAND[band]),
                                     if_error(blocks.if_ports[sequence], sequence), band)
-    response = blocks.responses[band]
-    shaping = suppression_db(lambda f: response.at(f, node), CARRIER_HZ[band], IMAGE_HZ[band])
-    return image_rejection_dbc(gain_db, phase_deg) + shaping
+    return image_rejection_dbc(gain_db, phase_deg) + shaping_db(blocks, band, node)
 
 
 def worse_image(blocks, code, node="out"):
@@ -360,13 +354,6 @@ def spurs(blocks, code, band):
     path = blocks.lo_path
     port = blocks.if_ports[SEQUENCE[band]]
     response = blocks.responses[band]
-    factor = trim_factor(path, code)
-
-    def product(sideband, x_i, x_q):
-        if sideband.endswith("lsb"):
-            x_i, x_q = np.conj(x_i), np.conj(x_q)
-        return path.sideband["i", sideband] * factor * x_i + path.sideband["q", sideband] * x_q
-
     carrier = carrier_current(blocks, code, band)
     # DC gain per volt; the Q cell's from the I cell's and the sidebands' ratio
     gain_i = lo_gain(path, code) / path.drive_v
@@ -376,8 +363,8 @@ def spurs(blocks, code, band):
         h_i, h_q = port.harmonics_i[n], port.harmonics_q[n]
         lines[f"lo_plus_{n}if"] = (0.5 * (gain_i * h_i + gain_q * h_q), LO_HZ + n * IF_HZ)
         lines[f"lo_minus_{n}if"] = (0.5 * (gain_i * np.conj(h_i) + gain_q * np.conj(h_q)), LO_HZ - n * IF_HZ)
-    lines["3lo_plus_if"] = (product("3usb", port.i, port.q), SIDEBAND_HZ["3usb"])
-    lines["3lo_minus_if"] = (product("3lsb", port.i, port.q), SIDEBAND_HZ["3lsb"])
+    lines["3lo_plus_if"] = (sideband_current(path, code, "3usb", port.i, port.q), SIDEBAND_HZ["3usb"])
+    lines["3lo_minus_if"] = (sideband_current(path, code, "3lsb", port.i, port.q), SIDEBAND_HZ["3lsb"])
 
     reference = abs(carrier) * abs(response.at(CARRIER_HZ[band]))
     if reference == 0.0:
@@ -402,12 +389,10 @@ def run_blocks(folder, seed):
     drive = IF_DRIVE_FRACTION * 0.5 * (ports["cw"].amplitude + ports["ccw"].amplitude)
     amplitude_i = 0.5 * (abs(ports["cw"].i) + abs(ports["ccw"].i))
     amplitude_q = 0.5 * (abs(ports["cw"].q) + abs(ports["ccw"].q))
-    text, count = re.subn(r"^\.param if_cm=\S+ if_dv=\S+ if_amp_i=\S+ if_amp_q=\S+$",
-                          f".param if_cm={common_mode:.5f} if_dv={drive:.5f} if_amp_i={amplitude_i:.5f} "
-                          f"if_amp_q={amplitude_q:.5f}",
-                          spice.deck_text("model_lo.sp"), flags=re.MULTILINE)
-    if count != 1:
-        raise ModelError("the LO deck has no single .param if_cm if_dv if_amp_i if_amp_q line")
+    parameters = (f".param if_cm={common_mode:.5f} if_dv={drive:.5f} if_amp_i={amplitude_i:.5f} "
+                  f"if_amp_q={amplitude_q:.5f}")
+    text = spice.replace_line(spice.deck_text("model_lo.sp"), r"^\.param if_cm=\S+ if_dv=\S+ if_amp_i=\S+ if_amp_q=\S+$",
+                              parameters, "the LO deck")
     spice.run(folder, "model_lo", text)
     t, waves = read_wrdata(os.path.join(folder, "model_lo.txt"), LO_SIGNALS)
     path = lo_path(t, waves, drive)
@@ -436,13 +421,17 @@ class Prediction:
     shaping_db: dict
 
 
+def sideband_current(path, code, sideband, x_i, x_q):
+    """Output current phasor (A) at a sideband with the IF phasors x_i and x_q at the ports."""
+    if sideband.endswith("lsb"):
+        x_i, x_q = np.conj(x_i), np.conj(x_q)
+    return path.sideband["i", sideband] * trim_factor(path, code) * x_i + path.sideband["q", sideband] * x_q
+
+
 def carrier_current(blocks, code, band):
     """The carrier's output current phasor (A) of band 1 or 3 with the real IF."""
-    path = blocks.lo_path
     port = blocks.if_ports[SEQUENCE[band]]
-    sideband = CARRIER_SIDEBAND[band]
-    x_i, x_q = (port.i, port.q) if sideband == "usb" else (np.conj(port.i), np.conj(port.q))
-    return path.sideband["i", sideband] * trim_factor(path, code) * x_i + path.sideband["q", sideband] * x_q
+    return sideband_current(blocks.lo_path, code, CARRIER_SIDEBAND[band], port.i, port.q)
 
 
 def predict(blocks):
@@ -457,8 +446,7 @@ def predict(blocks):
         trimmed_tank={band: band_image(blocks, code, band, "tank") for band in BANDS},
         spurs={band: spurs(blocks, code, band) for band in BANDS},
         carrier_vpk=amplitude,
-        shaping_db={band: suppression_db(lambda f, band=band: blocks.responses[band].at(f), CARRIER_HZ[band],
-                                         IMAGE_HZ[band]) for band in BANDS},
+        shaping_db={band: shaping_db(blocks, band) for band in BANDS},
         floor_dbc_hz=noise.floors_from(blocks.noise, amplitude) if blocks.noise is not None else None,
     )
 
@@ -492,10 +480,8 @@ def print_blocks(blocks):
         for bit, step in enumerate(steps):
             print(f"{axis}{bit}_weight_{unit} = {step:.4f}")
     for band in BANDS:
-        print(f"tank_band{band}_suppression_db = "
-              f"{suppression_db(lambda f: blocks.responses[band].at(f, 'tank'), CARRIER_HZ[band], IMAGE_HZ[band]):.2f}")
-        print(f"out_band{band}_suppression_db = "
-              f"{suppression_db(lambda f: blocks.responses[band].at(f), CARRIER_HZ[band], IMAGE_HZ[band]):.2f}")
+        print(f"tank_band{band}_suppression_db = {shaping_db(blocks, band, 'tank'):.2f}")
+        print(f"out_band{band}_suppression_db = {shaping_db(blocks, band):.2f}")
 
 
 def print_prediction(prediction):

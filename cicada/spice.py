@@ -63,6 +63,26 @@ def execute(folder, name, deck):
     return output
 
 
+def replace_line(text, pattern, line, what):
+    """text with the one line matching pattern replaced by line; what names it in the error."""
+    text, count = re.subn(pattern, lambda _: line, text, flags=re.MULTILINE)
+    if count != 1:
+        raise MeasurementError(f"{what} has no single line matching {pattern}")
+    return text
+
+
+def set_sources(text, lines, what):
+    """text with each source line of lines put in place of the line of the same name."""
+    for line in lines:
+        text = replace_line(text, rf"^{line.split()[0]} .*$", line, what)
+    return text
+
+
+def set_tran(text, step, stop_s, what):
+    """text with its one tran line set to step and a stop time of stop_s."""
+    return replace_line(text, r"^tran \S+ \S+ 0 \S+$", f"tran {step} {stop_s * 1e9:.4f}n 0 {step}", what)
+
+
 def deck_text(name):
     with open(os.path.join(ROOT, "benches", name)) as handle:
         return handle.read()

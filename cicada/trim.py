@@ -10,12 +10,10 @@ import os
 import re
 import sys
 
-import numpy as np
-
 from cicada import model, spice
 from cicada.bands import SIGNALS
-from cicada.measure import WINDOW_S, carrier_report, settling
-from cicada.schedule import WINDOW_DELAY_S, TAIL_S, plan, schedule_for, sources
+from cicada.measure import carrier_report, settling
+from cicada.schedule import WINDOW_DELAY_S, plan, schedule_for, sources
 from cicada.waves import MeasurementError, read_wrdata
 
 
@@ -50,25 +48,14 @@ def steady_start(text):
     """
     for pattern, line in ((r"^VDD vdd 0 .*$", "VDD vdd 0 {vdd}"),
                           (r"^IREFSET pref 0 .*$", "IREFSET pref 0 100u")):
-        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
-        if count != 1:
-            raise MeasurementError(f"the bands deck has no single line matching {pattern}")
+        text = spice.replace_line(text, pattern, line, "the bands deck")
     return text.replace("\n.save ", "\n" + NODESET + "\n.save ", 1)
 
 
 def band_select(text, schedule, stop_s):
     """The deck with its BAND and HOP sources and its run length taken from schedule."""
-    for line in sources(schedule):
-        name = line.split()[0]
-        text, count = re.subn(rf"^{name} .*$", line, text, flags=re.MULTILINE)
-        if count != 1:
-            raise MeasurementError(f"the bands deck has no single {name} source")
-    step = f"{STEP_S * 1e12:.0f}p"
-    text, count = re.subn(r"^tran \S+ \S+ 0 \S+$", f"tran {step} {stop_s * 1e9:.4f}n 0 {step}", text,
-                          flags=re.MULTILINE)
-    if count != 1:
-        raise MeasurementError("the bands deck has no single tran line")
-    return text
+    text = spice.set_sources(text, sources(schedule), "the bands deck")
+    return spice.set_tran(text, f"{STEP_S * 1e12:.0f}p", stop_s, "the bands deck")
 
 
 def run_deck(folder, phase_code, gain_code, schedule, stop_s):
