@@ -436,8 +436,9 @@ at 0.03 deg.
 hop_logic's setup slack
 ~~~~~~~~~~~~~~~~~~~~~~~
 The flow constrains each switch line to arrive 0.75 ns after HOP rises (the hop-settling budget
-at ss_hot) into the switch gates' load, 0.2 pF on DIV_DC, with a 5 % derate. The first run of
-the stock flow missed by 1.702 ns at ss_n40C_1v60. DIV_DC arrived at 2.46 ns: 0.43 ns of clock
+at ss_hot) into the switch gates' load, 0.2 pF on DIV_DC, with a 5 % derate. Each attempt is one run
+of the flow bench (``signoff sim``), and the third is also the flow run inside the CI run of
+commit 976ade1. The first run of the stock flow missed by 1.702 ns at ss_n40C_1v60. DIV_DC arrived at 2.46 ns: 0.43 ns of clock
 tree, 1.53 ns of clock-to-Q in a set flop and 0.50 ns in the output buffer. The second attempt
 kept DIV_DC and CAP_A as complements so that every register is a clear flop, and left HOP
 without a clock tree, which gave -0.818 ns. The third keeps one register a line, leaves the
