@@ -2,8 +2,9 @@
 
 * Decoding ahead of the flops leaves clock-to-Q and one inverter between HOP and the switch
 * gates. Each flop holds the complement of its line and drives the inverter from Q, which is
-* faster than Q_N (0.59 against 0.76 ns to CAP_B at ss_hot). Reset lands on band 2 (DIV_DC,
-* CAP_A), so the flops of lines that reset low are set flops.
+* faster than Q_N (0.59 against 0.76 ns to CAP_B at ss_hot, cell netlists without junctions or
+* wiring). Reset lands on band 2 (DIV_DC, CAP_A), so the flops of lines that reset low are set
+* flops, which need HOP high for longer at the slow corners (2 ns in the hop bench).
 .subckt hop_logic BAND1 BAND0 HOP RST_N DIV_CW DIV_CCW DIV_DC CAP_A CAP_B VDD VSS
 
 * decode, complemented

@@ -36,7 +36,7 @@ Pins
      - band select, CMOS levels, settled 1 ns before HOP rises
    * - HOP
      - in
-     - rising edge loads BAND
+     - rising edge loads BAND, and HOP must stay high for at least 2 ns
    * - RST_N
      - in
      - asynchronous reset to band 2, active low
@@ -137,6 +137,11 @@ register is a clear flop. The flow script takes it through the stock OpenROAD fl
 HOP period, BAND settled 1 ns before HOP, a 0.75 ns budget from HOP to each switch line into
 the switch gates' load and a 5 % derate.
 
+At transistor level the lines that reset low (DIV_CW, DIV_CCW, CAP_B) are held as complements
+in set flops (sky130_fd_sc_hd__dfstp_1). At the slow corners these need more clock-high time
+than a short strobe gives, and a 0.5 ns HOP pulse can leave them high, which selects both
+divider sequences at once. HOP's shortest high time in the Pins table is the hop bench's pulse.
+
 Performance
 -----------
 
@@ -180,19 +185,19 @@ the others from the transistors of the whole circuit.
      - 11.38
      - 8.39
      - at most 8 (own row)
-   * - Hop settling, worst of 6 hops, nominal (ns)
+   * - Hop settling, worst of 6 hops, nominal (ns) [#cells]_
      - 2.56
      - 3.04
      - 3.04
      - 2.28
      - at most 3
-   * - Hop settling, worst of the 20 draws (ns)
+   * - Hop settling, worst of the 20 draws (ns) [#cells]_
      - 2.76
      - 3.39
      - 3.40
      - 2.78
      - at most 3 (own row)
-   * - HOP to the last switch line at 50 % (ns)
+   * - HOP to the last switch line at 50 % (ns) [#cells]_
      - 0.52
      - 0.76
      - 0.73
@@ -319,6 +324,10 @@ the others from the transistors of the whole circuit.
      - 1.083
      - at least 0.35 (own row)
 
+.. [#cells] hop_logic's standard cells are simulated from the kit's netlists, which carry no
+   junction areas and no wiring. These understate the logic's delay, and so the hop, at the
+   slow corners.
+
 The worst spur at the slow corners is the LO itself, which comes through the divider selector's
 offset. At ff_cold the worst line in band 1 is the product at 5544 MHz (LO plus three times the
 IF), and in band 3 the output stage's own third harmonic. Every spur figure includes the whole
@@ -334,9 +343,9 @@ hop_logic (logic and flow benches, same run) passes its self-checking testbench 
 failure, the same on the routed gate-level netlist) and its reset test (504 samples, no X or Z
 on an output). Routed by the stock flow, it has no routing or antenna violation. Its hold slack
 is +0.221, +0.212 and +0.079 ns at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95. Its setup
-slack against the 0.75 ns budget is -0.592, -0.732 and +0.258 ns there, because the kit's slow
-views are at 1.60 V, below the IP's 1.71 V. At transistor level on 1.71 V the switch lines are
-at most 0.76 ns after HOP (hop bench).
+slack against the 0.75 ns budget is -0.592, -0.732 and +0.258 ns there. The kit's slow views
+are at 1.60 V, below the IP's 1.71 V, and the hop bench's line delays at 1.71 V come from cell
+netlists without junction areas or wiring, so neither bounds the line delay at the IP's supply.
 
 Plots
 -----

@@ -80,7 +80,7 @@ at 0.06 V and well short of their current. A smaller common-mode resistor (1.1 i
 Slow switch lines at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With each flop driving its inverter from Q_N, CAP_B rose 0.76 ns after HOP at ss_hot with its
-real load. The flops now hold the complement of each line and drive the inverter from Q, and
+real load (hop bench, the kit's cell netlists without junction areas or wiring). The flops now hold the complement of each line and drive the inverter from Q, and
 the band switch lines use inv_8, which gives 0.59 ns. The worst hop at ss_hot went from 2.95
 to 2.66 ns.
 
@@ -332,7 +332,8 @@ Hop settling at the slow corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The locked hop row misses by 38 ps. In the hop bench at ss_hot four of the six hops end
 between 3.022 and 3.035 ns, and at ss_cold the hop from band 2 to band 1 ends at 3.038 ns. About
-0.6 to 0.76 ns of it is logic and switch-line delay. Three levers were tried. inv_8 drivers on
+0.6 to 0.76 ns of it is logic and switch-line delay, as the kit's cell netlists give it without
+junction areas or wiring (see HOP pulse and the cells' netlists below). Three levers were tried. inv_8 drivers on
 the band switch lines took the worst hop at ss_hot from 2.95 to 2.66 ns on the first circuit,
 inv_8 drivers on the divider's mode lines brought the hops into band 2 from 4.3 to 3.0 ns, and
 the stronger _2 flops took 60 ps off the logic delay but left the settling as it was. The hop
@@ -446,4 +447,26 @@ outputs unbuffered and allows only dfrtp_1, which gave -0.732 ns at ss_n40C_1v60
 at ss_100C_1v60 and +0.258 ns at ff_n40C_1v95, with hold met and no routing violation. The
 kit's slow views are at 1.60 V, below the IP's 1.71 V, and in them the fastest clear flop and
 driver into 0.2 pF takes 1.235 ns. The transistor-level hop bench at 1.71 V measures 0.73 ns
-from HOP to the last switch line at ss_hot. The row stays on the pending list.
+from HOP to the last switch line at ss_hot, but with cell netlists that carry no junction areas
+or wiring, so it does not show that the Liberty's lower voltage alone explains the miss. The
+row stays on the pending list.
+
+HOP pulse and the cells' netlists
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The datasheet gave HOP only as "rising edge loads BAND" and put the switch lines at most
+0.76 ns after HOP at 1.71 V. Both rested on the hop bench, which holds HOP high for 2 ns and
+simulates hop_logic's standard cells from the kit's netlists, without junction areas or wiring.
+A report against the datasheet ran the whole circuit with the kit's extracted cells instead.
+With the LO and clock held and a 0.5 ns HOP pulse, only 1 of the 6 hops loaded at ss_cold and
+2 of 6 at ss_hot, because the set flops that hold DIV_CW, DIV_CCW and CAP_B stayed high, and
+after the hop into band 2 all five lines were high. Every hop loaded with 0.75 ns or more, and
+with 1.5 ns in the whole circuit with the LO and clock running. The last line crossed 50 % at
+0.75 ns at tt, 1.08 ns at ss_hot and 1.15 ns at ss_cold, against 0.52, 0.73 and 0.76 ns from
+the plain netlists, and the worst nominal hop came to 3.45 ns at ss_hot and ss_cold (2.69 ns at
+tt, 2.41 ns at ff_cold). Those runs were not repeated here.
+
+The Pins table now gives HOP's shortest high time as the hop bench's 2 ns. The 0.76 ns
+statement was withdrawn, and every line-delay and hop settling figure says that it comes from
+the plain cell netlists. The benches still simulate those netlists, so the hop rows read low at
+the slow corners, and hop_logic_cell_parasitics stands on the pending list until the cells
+carry their junctions and wiring.

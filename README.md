@@ -4,10 +4,12 @@ cicada-hop is a fast-hopping carrier generator for the ultra-wideband ranging fr
 presence and distance sensing chip, built at transistor level on SKY130. It divides a 1056 MHz
 clock into 528 MHz quadrature, mixes it with a 3960 MHz quadrature LO in one single-sideband
 mixer, and gives the three Band Group 1 carriers (3432, 3960 and 4488 MHz) on a differential
-output. A hop between carriers is to settle within 3 ns (2.56 ns at tt, 3.04 ns at the slow
-corners so far). The image sideband is held down by matching in the quadrature paths and by a
-phase and gain trim on the LO, whose one code for both bands is chosen by an error model built
-from short block simulations.
+output. A hop between carriers is to settle within 3 ns. The hop bench gives 2.56 ns at tt and
+3.04 ns at the slow corners with hop_logic's standard cells simulated from the kit's netlists,
+which carry no junction areas or wiring and so understate the hop at the slow corners. The
+image sideband is held down by matching in the quadrature paths and by a phase and gain trim on
+the LO, whose one code for both bands is chosen by an error model built from short block
+simulations.
 
 ```
  LOI±, LOQ± ──► quad_buffer ──LO_I±, LO_Q±──► ┌────────── mixer_core ──────────┐
@@ -40,7 +42,7 @@ mismatch over the fixed draws 1 to 20 where a row says so. The core's own row co
 | Bands produced at their carrier | 3 | 3 | every corner | bands | met |
 | Differential output swing, worst band | at least 400 mVpp | 421 mVpp (788 at tt) | ss_hot, band 1 | bands | met |
 | Power from VDD | at most 42 mW | 39.23 mW | tt | bands | met |
-| Hop settling, worst of 6 hops | at most 3 ns | 3.038 ns (2.561 at tt) | ss_cold | hop | missed |
+| Hop settling, worst of 6 hops | at most 3 ns | 3.038 ns\* (2.561 at tt) | ss_cold | hop | missed |
 | Divider quadrature error, clockwise, sigma of 20 draws | at most 0.8 deg | 0.459 deg | ss_cold | divider | met |
 | Divider quadrature error, counter-clockwise, sigma of 20 draws | at most 0.8 deg | 0.473 deg | ss_cold | divider | met |
 | Image before trim, worst band, worst of 20 draws (model) | at most -38 dBc | -42.09 dBc (-46.28 at tt) | ff_cold, draw 2 | model | met |
@@ -54,6 +56,9 @@ mismatch over the fixed draws 1 to 20 where a row says so. The core's own row co
 | Setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | -0.732 ns | ss_n40C_1v60 | flow | missed |
 | Hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | +0.079 ns | ff_n40C_1v95 | flow | met |
 | Routing and antenna violations | 0 | 0 | routed | flow | met |
+
+\* hop_logic's standard cells are simulated from the kit's netlists, which carry no junction
+areas and no wiring. These understate the logic's delay, and so the hop, at the slow corners.
 
 The project's own rows guard the review's cases. All use the extracted core except
 divider_hd3, which comes from the divider bench, and trim_centre, which comes from the model.
@@ -69,9 +74,11 @@ divider_hd3, which comes from the divider bench, and trim_centre, which comes fr
 | Rise of any line from TANK to OUT | at most 1 dB | 15.31 dB (13464 MHz) | ff_cold, band 3 | bands | missed |
 | Steady period ripple, worst band | at most 0.5 % | 0.743 % | ff_cold, band 1 | hop | missed |
 | IF third harmonic at the RF port, worst of 20 draws | at most -28 dBc | -27.88 dBc | ff_cold, draw 15 | divider | missed |
-| Hop settling on the 20 draws, five HOP offsets | at most 3 ns | 3.403 ns (35 of 80 draws over) | ss_hot, draw 10 | trim | missed |
+| Hop settling on the 20 draws, five HOP offsets | at most 3 ns | 3.403 ns\* (35 of 80 draws over) | ss_hot, draw 10 | trim | missed |
 | Highest other spur, 3 dB margin | at most -29 dBc | -27.96 dBc | ss_hot, draw 3 | trim | missed |
 | mixer_core image under exact quadrature drive | at most -90 dBc | -86.31 dBc | ss_hot | core | missed |
+
+\* As in the first table, from the kit's cell netlists without junction areas or wiring.
 
 The model chose PH codes 7 to 9 and GN codes 3 to 12 over the 80 draws. It agrees with the
 transistors within 3 dB on 50 of the 80 draws. The 30 misses are draws trimmed to between -52
