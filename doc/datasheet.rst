@@ -139,8 +139,9 @@ the switch gates' load and a 5 % derate.
 
 At transistor level the lines that reset low (DIV_CW, DIV_CCW, CAP_B) are held as complements
 in set flops (sky130_fd_sc_hd__dfstp_1). At the slow corners these need more clock-high time
-than a short strobe gives, and a 0.5 ns HOP pulse can leave them high, which selects both
-divider sequences at once. HOP's shortest high time in the Pins table is the hop bench's pulse.
+than a short strobe gives, and a short HOP pulse can leave them high, which selects both
+divider sequences at once (design failures, HOP pulse and the cells' netlists). HOP's shortest
+high time in the Pins table is the hop bench's pulse.
 
 Performance
 -----------

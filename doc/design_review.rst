@@ -223,8 +223,8 @@ folders.
      - The trim bench's lo_feedthrough_dbc and the own row spur_margin (at most -29 dBc, 20
        draws, every corner).
    * - 25
-     - A 0.5 ns HOP pulse left set flops high at slow corners, and plain cell netlists
-       understated line delay.
+     - A report's 0.5 ns HOP pulse left set flops high at slow corners, and plain cell
+       netlists understated line delay.
      - serious
-     - The Pins table gives HOP's 2 ns minimum and hop figures name their cell view.
+     - Pins table gives HOP's 2 ns minimum, hop figures name their cell view.
      - Hop bench (2 ns pulse).

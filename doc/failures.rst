@@ -80,9 +80,9 @@ at 0.06 V and well short of their current. A smaller common-mode resistor (1.1 i
 Slow switch lines at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With each flop driving its inverter from Q_N, CAP_B rose 0.76 ns after HOP at ss_hot with its
-real load (hop bench, the kit's cell netlists without junction areas or wiring). The flops now hold the complement of each line and drive the inverter from Q, and
-the band switch lines use inv_8, which gives 0.59 ns. The worst hop at ss_hot went from 2.95
-to 2.66 ns.
+real load (hop bench, the kit's cell netlists without junction areas or wiring). The flops now
+hold the complement of each line and drive the inverter from Q, and the band switch lines use
+inv_8, which gives 0.59 ns. The worst hop at ss_hot went from 2.95 to 2.66 ns.
 
 Hop deck voided by an unsaved vector
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -333,9 +333,10 @@ Hop settling at the slow corners
 The locked hop row misses by 38 ps. In the hop bench at ss_hot four of the six hops end
 between 3.022 and 3.035 ns, and at ss_cold the hop from band 2 to band 1 ends at 3.038 ns. About
 0.6 to 0.76 ns of it is logic and switch-line delay, as the kit's cell netlists give it without
-junction areas or wiring (see HOP pulse and the cells' netlists below). Three levers were tried. inv_8 drivers on
-the band switch lines took the worst hop at ss_hot from 2.95 to 2.66 ns on the first circuit,
-inv_8 drivers on the divider's mode lines brought the hops into band 2 from 4.3 to 3.0 ns, and
+junction areas or wiring (see HOP pulse and the cells' netlists below). Three levers were
+tried. inv_8 drivers on the band switch lines took the worst hop at ss_hot from 2.95 to
+2.66 ns on the first circuit, inv_8 drivers on the divider's mode lines brought the hops into
+band 2 from 4.3 to 3.0 ns, and
 the stronger _2 flops took 60 ps off the logic delay but left the settling as it was. The hop
 bench at ss_hot got 0.2 ns slower with the lower selector gain in band 3's mode (see the band
 balance note above). The row stays on the pending list with 3.038 ns.
